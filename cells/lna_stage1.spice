@@ -1,0 +1,42 @@
+* lna_stage1
+
+.subckt lna_stage1 G1 S1 D1 PW1 VBB IB1 VCAS LGEN HGEN VDD VSS
+
+* INPUT DEVICE
+* 480 um at 6 mA: 12.5 uA/um, gm/ID 13 and fT 19 GHz with 0.2 V of body bias (nfet table, L 0.15)
+* gm 80 mS over 0.77 pF at the gate gives Re(Zin) near 50 ohm with LS = 0.8 nH; 5 um fingers for low gate resistance
+XM1 S2 G1 S1 PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
+
+* FLOATING BODY
+* 10 kohm lifts PW1 off VBB at RF, the well then follows the source through its junction
+XRB PW1 VBB VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
+
+* CASCODE
+* 240 um: 25 uA/um, gm/ID 10 and fT 30 GHz, the density of the replica cascode and of the VCAS diode
+XM2 D1 VC2 S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* 5 kohm with 1 pF keeps VCAS noise and ripple off the cascode gate
+XRC2 VCAS VC2 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCB2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* LOW-GAIN STEERING
+* twice M2: in low gain two thirds of M1's current go to VDD instead of D1 (-9.5 dB)
+XM2S VDD VST S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
+* pfet pass, because VC2 sits too high for an nfet pass at ss, 1.62 V
+XMSTON VST HGEN VC2 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSTOFF VST HGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCST VST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* DRAIN LOAD
+* RD1 across Ld1 sets the loaded Q of D1 near 1.5 and the first stage gain
+XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
+
+* REPLICA
+* M1 / 48 on the same body, 125 uA in high gain
+XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
+XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 48 times the DC resistance of LS
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=20 l=0.5
+* 20 kohm: well above the source impedance seen at G1, and with C1 behind G1 settles a mode change within 1 us
+XRG1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
+.ends lna_stage1

@@ -1,0 +1,57 @@
+* lomtide
+
+.include coil.spice
+.include lna_stage1.spice
+.include lna_stage2.spice
+.include lna_bias.spice
+.include lna_core.spice
+.include lna_buffer.spice
+
+.subckt lomtide RFIN RFOUT VDD VSS IREF LOGAIN
+
+* INPUT DC BLOCK
+* 9 pF keeps RFIN free of DC in both modes, 7 ohm at 2.45 GHz, absorbed in LG
+XCINA RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCINB RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCINC RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCIND RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCINE RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* LOW-GAIN ATTENUATOR
+* series 180 ohm and shunt 65 ohm cut the gate swing by 11 dB and keep Zin near 50 ohm
+XRSER A B VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
+XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=1
+* 60 um: about 5 ohm on in low gain, 40 fF off in high gain
+XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* 200 um: about 3 ohm across RSER in high gain, 0.06 of noise factor
+XMBP A GBP B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* 10 kohm lets the bypass gate follow the channel at RF
+XRGBP HGEN GBP VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
+* DC reference of the switch channels; 10 kohm, because with C1 and CIN it sets the tail of a mode change
+XRDC B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
+
+* SERIES CAPACITOR C1
+XC1A B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1B B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* COILS
+XLG C G1 coil lind=7.5n
+XLS S1 VSS coil lind=0.8n
+XLD1 VDD D1 coil lind=8n
+XLD2 VDD P2 coil lind=2n
+
+* CORE AND BUFFER
+XCORE G1 S1 D1 P2 D2 PW1 IB3 IREF LOGAIN LGEN HGEN VDD VSS lna_core
+XBUF D2 RFOUT IB3 LGEN HGEN VDD VSS lna_buffer
+
+* ESTIMATED WIRE LOADS
+CWG1 G1 VSS 30f
+CWS1 S1 VSS 20f
+CWD1 D1 VSS 30f
+CWP2 P2 VSS 15f
+CWD2 D2 VSS 30f
+CWIB3 IB3 VSS 20f
+* PW1 to the deep n-well at VDD, 0.38 fF/um^2 over about 650 um^2
+CWPW1 PW1 VDD 250f
+.ends lomtide
