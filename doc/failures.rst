@@ -43,3 +43,24 @@ Low-gain gate swing cut short of 10 dB
 With 135 ohm in series the transient showed M1's gate swing only 9.5 dB lower in low gain than in high
 gain at equal input power. The series resistor went to 180 ohm, giving 11.1 dB with low-gain S11 at
 -15.1 dB.
+
+Slow return to high gain at ss, 1.62 V, -40 C
+----------------------------------------------
+
+With the real bias block, the start-up bench at ss_cold showed the high-gain cold start settling in
+5.0 us (the limit is 5 us) and a low-to-high mode step in 4.5 us. The buffer's switched sink leg took
+its gate through a single nfet pass device from IB3, which sits near 0.94 V, so the pass device was
+subthreshold at 1.62 V and cold. The leg now switches through a transmission gate with a smaller hold
+capacitor, and the bias block's leg gates got the same pfet half. The remaining tail came from the
+input network: RG1 into G1 with C1 behind it, and the switch channels' DC reference through C1 and CIN.
+RG1 went from 30 to 20 kohm and that reference from 20 to 10 kohm, costing 0.02 dB of NF. The mode
+steps then settled in 0.60 to 0.66 us.
+
+Low-gain current close to its limit over mismatch
+-------------------------------------------------
+
+The first 30-sample run gave a low-gain supply current of up to 6.87 mA against 7 mA. In low gain
+the steering device takes two thirds of M1's current, so M2 runs at a lower density than the replica
+cascode, M1's drain sits about 0.1 V higher than the replica's, and M1 carries 7 percent more than
+its ratio. IB1's low-gain share was cut from 71 to 66 uA so that M1 sits at 3.4 mA, which brought
+the worst sample to 6.56 mA.
