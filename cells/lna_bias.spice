@@ -1,3 +1,4 @@
+* lna_bias
 .subckt lna_bias IREF LOGAIN IB1 IB2 IB3 VCAS VBB LGEN HGEN VDD VSS
 
 * REFERENCE

@@ -8,7 +8,7 @@
 XM1 S2 G1 S1 PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
 
 * FLOATING BODY
-* 10 kohm lifts PW1 off VBB at RF, the well then follows the source through its junction
+* 11 kohm lifts PW1 off VBB at RF, the well then follows the source through its junction
 XRB PW1 VBB VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * CASCODE
@@ -27,7 +27,7 @@ XMSTOFF VST HGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 XCST VST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * DRAIN LOAD
-* RD1 across Ld1 sets the loaded Q of D1 near 1.5 and the first stage gain
+* 152 ohm across Ld1 (123 ohm at 2.45 GHz) sets D1's loaded Q near 1.2 and the first stage's gain
 XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 
 * REPLICA
@@ -35,8 +35,8 @@ XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
 XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 48 times the DC resistance of LS
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=20 l=0.5
+* 49 ohm, 48 times the DC resistance of LS (0.8 nH at Q = 12)
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=20 l=1.72
 * 20 kohm: well above the source impedance seen at G1, and with C1 behind G1 settles a mode change within 1 us
 XRG1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 .ends lna_stage1

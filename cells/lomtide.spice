@@ -21,9 +21,9 @@ XCINE RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * series 180 ohm and shunt 65 ohm cut the gate swing by 11 dB and keep Zin near 50 ohm
 XRSER A B VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
 XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=1
-* 60 um: about 5 ohm on in low gain, 40 fF off in high gain
+* 60 um: 13 ohm on in low gain, in series with RSH; 43 fF off in high gain
 XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* 200 um: about 3 ohm across RSER in high gain, 0.06 of noise factor
+* 200 um: 3.8 ohm across RSER in high gain, about 0.08 of noise factor
 XMBP A GBP B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * 10 kohm lets the bypass gate follow the channel at RF
 XRGBP HGEN GBP VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
