@@ -63,4 +63,4 @@ The first 30-sample run gave a low-gain supply current of up to 6.87 mA against 
 the steering device takes two thirds of M1's current, so M2 runs at a lower density than the replica
 cascode, M1's drain sits about 0.1 V higher than the replica's, and M1 carries 7 percent more than
 its ratio. IB1's low-gain share was cut from 71 to 66 uA so that M1 sits at 3.4 mA, which brought
-the worst sample to 6.56 mA.
+the worst sample to 6.56 mA. Scaling the replica's source resistor to LS at 0.8 nH later moved it to 6.64 mA.

@@ -23,7 +23,7 @@ input stays matched.
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads;
 no layout is extracted yet). They come from one `signoff run signoff/lomtide.toml` in `.ci/run` on a
-clean clone of commit 7f8f25e, at the four locked corners (tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V, 85 C,
+clean clone of commit 2f6636b, at the four locked corners (tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V, 85 C,
 passives high; ss_cold: ss, 1.62 V, -40 C, passives high; ff_cold: ff, 1.98 V, -40 C, passives low) and
 30 fixed-seed mismatch samples at tt. Rows below the stretch rows are the project's own, for rules of
 the plan. The verdict was SIGNOFF OPEN: the two model rows are not measured because the Verilog-A model
@@ -31,48 +31,48 @@ is not built yet, and they stand in signoff/pending.
 
 | row | limit | tt | worst | where | unit |
 |---|---|---|---|---|---|
-| hg_s21 | at least 13 | 24.0 | 24.0 | tt | dB |
-| hg_nf | at most 4 | 2.49 | 3.33 | ss_hot | dB |
-| hg_s11 | at most -10 | -14.3 | -13.1 | ss_hot | dB |
-| hg_k | at least 1 | 685 | 553 | ff_cold |  |
+| hg_s21 | at least 13 | 24.1 | 24.1 | tt | dB |
+| hg_nf | at most 4 | 2.47 | 3.30 | ss_hot | dB |
+| hg_s11 | at most -10 | -14.2 | -12.9 | ss_hot | dB |
+| hg_k | at least 1 | 677 | 548 | ff_cold |  |
 | hg_delta | at most 1 | 0.933 | 0.951 | ff_cold |  |
-| hg_idd | at most 16 | 12.4 | 12.4 | tt | mA |
-| lg_s11 | at most -10 | -15.1 | -13.1 | ss_hot | dB |
-| lg_k | at least 1 | 2.18e+05 | 1.5e+05 | ff_cold |  |
+| hg_idd | at most 16 | 12.6 | 12.6 | tt | mA |
+| lg_s11 | at most -10 | -15.1 | -13.0 | ss_hot | dB |
+| lg_k | at least 1 | 2.15e+05 | 1.49e+05 | ff_cold |  |
 | lg_delta | at most 1 | 0.751 | 0.823 | ff_cold |  |
-| lg_idd | at most 7 | 6.13 | 6.13 | tt | mA |
+| lg_idd | at most 7 | 6.21 | 6.21 | tt | mA |
 | lg_iip3 | at least -6 | - | - | not built yet | dBm |
 | model_s21 | at most 0.5 | - | - | not built yet | dB |
-| func_tt | at least 13 | 24.0 | 24.0 | tt | dB |
-| func | at least 13 | 24.0 | 24.0 | tt | dB |
-| hg_startup | at most 5 | 1.13 | 1.68 | ss_cold | us |
+| func_tt | at least 13 | 24.1 | 24.1 | tt | dB |
+| func | at least 13 | 24.1 | 24.1 | tt | dB |
+| hg_startup | at most 5 | 1.12 | 1.69 | ss_cold | us |
 | lg_startup | at most 5 | 1.39 | 1.65 | ss_cold | us |
-| hg_s21_mc | at least 13 | - | 22.9 | tt sample 20 | dB |
-| hg_nf_mc | at most 4 | - | 2.58 | tt sample 20 | dB |
-| hg_s11_mc | at most -10 | - | -13.8 | tt sample 8 | dB |
-| lg_s11_mc | at most -10 | - | -15 | tt sample 14 | dB |
-| hg_idd_mc | at most 16 | - | 13.1 | tt sample 8 | mA |
-| lg_idd_mc | at most 7 | - | 6.56 | tt sample 8 | mA |
-| hg_nf_typ (stretch) | at most 3.2 | 2.49 | 2.49 | tt | dB |
-| hg_ripple (stretch) | at most 1 | 0.161 | 0.18 | ss_cold | dB |
+| hg_s21_mc | at least 13 | - | 23.0 | tt sample 20 | dB |
+| hg_nf_mc | at most 4 | - | 2.56 | tt sample 20 | dB |
+| hg_s11_mc | at most -10 | - | -13.6 | tt sample 8 | dB |
+| lg_s11_mc | at most -10 | - | -15.0 | tt sample 14 | dB |
+| hg_idd_mc | at most 16 | - | 13.3 | tt sample 8 | mA |
+| lg_idd_mc | at most 7 | - | 6.64 | tt sample 8 | mA |
+| hg_nf_typ (stretch) | at most 3.2 | 2.47 | 2.47 | tt | dB |
+| hg_ripple (stretch) | at most 1 | 0.161 | 0.179 | ss_cold | dB |
 | body_bias | at most 0.3 | 0.207 | 0.236 | ss_hot | V |
-| rfin_dc_hg | at most 10 | 0.00147 | 0.00275 | ff_cold | nA |
-| rfin_dc_lg | at most 10 | 0.00147 | 0.00147 | tt | nA |
-| lg_gate_cut | at least 10 | 11.2 | 11.2 | tt | dB |
-| mode_step_to_lg | at most 1 | 0.568 | 0.661 | ss_cold | us |
-| mode_step_to_hg | at most 1 | 0.545 | 0.652 | ss_hot | us |
+| rfin_dc_hg | at most 10 | 0.00123 | 0.00279 | ff_cold | nA |
+| rfin_dc_lg | at most 10 | 0.00123 | 0.00123 | tt | nA |
+| lg_gate_cut | at least 10 | 11.1 | 11.1 | tt | dB |
+| mode_step_to_lg | at most 1 | 0.57 | 0.666 | ss_cold | us |
+| mode_step_to_hg | at most 1 | 0.553 | 0.662 | ss_hot | us |
 
 Other figures of the same run, with no limit of their own:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| HG S21 at 2.45 GHz (dB) | 24.1 | 24.3 | 28.0 | 25.4 |
-| HG transient gain, -40 dBm tone (dB) | 24.0 | 24.1 | 27.7 | 25.3 |
-| LG S21 at 2.45 GHz (dB) | -8.5 | -9.7 | -4.1 | -4.5 |
-| LG transient gain, -40 dBm (dB) | -8.5 | -9.7 | -4.1 | -4.5 |
+| HG S21 at 2.45 GHz (dB) | 24.2 | 24.4 | 28.0 | 25.4 |
+| HG transient gain, -40 dBm tone (dB) | 24.1 | 24.2 | 27.8 | 25.3 |
+| LG S21 at 2.45 GHz (dB) | -8.4 | -9.6 | -4.0 | -4.4 |
+| LG transient gain, -40 dBm (dB) | -8.4 | -9.5 | -4.0 | -4.4 |
 | LG gain drop from -40 to -12 dBm (dB) | 0.03 | 0.01 | 0.19 | 0.33 |
-| HG supply current (mA) | 12.4 | 12.1 | 12.3 | 13.5 |
-| LG supply current (mA) | 6.13 | 5.94 | 6.00 | 6.70 |
+| HG supply current (mA) | 12.6 | 12.3 | 12.6 | 13.7 |
+| LG supply current (mA) | 6.21 | 6.01 | 6.09 | 6.78 |
 
 The LG compression figures are transistor transients, not the specification's IIP3, which is judged
 on the model.
@@ -136,16 +136,16 @@ low-gain gate-swing cut, the mode-step settle time).
 
 ## CI time
 
-The CI run of commit 7f8f25e took 1 min 47 s of wall time on 8 cores (10 min 16 s of CPU). The times
+The CI run of commit 2f6636b took 1 min 49 s of wall time on 8 cores (10 min 21 s of CPU). The times
 below are the wall time of each ngspice run with its measurement, read from the run folders' file
 times while eight runs shared the cores; a lone tran run takes about 21 s.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 4 corners + 30 samples | 1 | 28 |
-| noise | 4 corners + 30 samples | 0.7 | 23 |
-| startup | 4 corners + 30 samples | 10 | 339 |
-| tran | 4 corners | 49 | 196 |
+| sparam | 4 corners + 30 samples | 0.8 | 29 |
+| noise | 4 corners + 30 samples | 0.6 | 22 |
+| startup | 4 corners + 30 samples | 10 | 335 |
+| tran | 4 corners | 51 | 202 |
 | faults (startup at tt for hg_idd) | 1 | 10 | 10 |
 
 pytest takes 3 s and the gm/ID tables about 10 s.
