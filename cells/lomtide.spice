@@ -25,7 +25,7 @@ XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=1
 XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * 200 um: 3.8 ohm across RSER in high gain, about 0.08 of noise factor
 XMBP A GBP B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-* 10 kohm lets the bypass gate follow the channel at RF
+* 11 kohm lets the bypass gate follow the channel at RF
 XRGBP HGEN GBP VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 * DC reference of the switch channels; 10 kohm, because with C1 and CIN it sets the tail of a mode change
 XRDC B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.5

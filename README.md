@@ -133,6 +133,7 @@ low-gain gate-swing cut, the mode-step settle time).
 | noise | benches/noise.sp | NF at 2.45 GHz from .noise, source and load noiseless |
 | startup | benches/startup.sp | supply current, settle time, body voltage and forward bias, mode-step settle, DC into RFIN |
 | tran | benches/tran.sp | transient gain of a -40 dBm tone in HG, LG gain at -40 and -12 dBm, LG gate-swing cut |
+| bias_op | benches/bias_op.sp | the bias block alone: output currents, VCAS, VBB, mode levels, open-pin level; no row reads it, so `signoff run` skips it and `make sim BENCH=bias_op` runs it |
 
 ## CI time
 
