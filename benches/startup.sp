@@ -8,8 +8,8 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 IREF vdd iref pwl(0 0 1u 100u)
 
 * MODE PIN
-* driven through 1 kohm with 1 ns edges: the start mode, the other at 10 us, back at 20 us
-VLG lgdrv 0 pwl(0 0 1u {lgstart*vdd} 10u {lgstart*vdd} 10.001u {(1-lgstart)*vdd} 20u {(1-lgstart)*vdd} 20.001u {lgstart*vdd})
+* driven through 1 kohm with 1 ns edges: the start mode, the other at 6.5 us, back at 9.5 us
+VLG lgdrv 0 pwl(0 0 1u {lgstart*vdd} 6.5u {lgstart*vdd} 6.501u {(1-lgstart)*vdd} 9.5u {(1-lgstart)*vdd} 9.501u {lgstart*vdd})
 RLG lgdrv logain 1k
 
 * RFIN driven from a 50 ohm stage biased at 0.9 V
@@ -21,13 +21,13 @@ CPADO rfout 0 100f
 RLOAD rfout 0 50
 
 .control
-tran 2n 30u
+tran 2n 12.5u
 let idd = -i(VDD)
 let vbs = v(xdut.pw1) - v(xdut.s1)
 wrdata startup_hg.txt idd vbs v(xdut.pw1) i(VRF)
 alterparam lgstart=1
 reset
-tran 2n 30u
+tran 2n 12.5u
 let idd = -i(VDD)
 let vbs = v(xdut.pw1) - v(xdut.s1)
 wrdata startup_lg.txt idd vbs v(xdut.pw1) i(VRF)

@@ -5,23 +5,23 @@
 * Every mirror device sits on 0.1 V of res_high_po, which divides its Vt
 * mismatch by 1 + gm R (about 2.4). Each resistor scales as 1/I, so the
 * ratios hold over the sheet spread.
-xref IREF IREF S_REF VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 100 uA at 2 uA/um, 48 um2 for 0.5 mV sigma Vt
+xref IREF IREF S_REF VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  $ 100 uA at 2 uA/um, 48 um2 for 0.5 mV sigma Vt
 xrref S_REF VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51  $ 0.1 V at 100 uA, divides Vt mismatch by 1 + gm R = 2.4
-xsink PGATE IREF S_SINK VSS sky130_fd_pr__nfet_01v8 w=24.28 l=1 nf=6 ad=3.5206 as=4.6941 pd=26.02 ps=34.6933  $ 1:2 plus 1.2 % for its lower VDS, VDS 0.17 V at ss -40 C 1.62 V against Vdsat 0.10 V
+xsink PGATE IREF S_SINK VSS sky130_fd_pr__nfet_01v8 w=24.28 l=1 nf=1 ad=7.0412 as=7.0412 pd=49.14 ps=49.14  $ 1:2 plus 1.2 % for its lower VDS, VDS 0.17 V at ss -40 C 1.62 V against Vdsat 0.10 V
 xrsink S_SINK VSS VSS sky130_fd_pr__res_high_po w=2.85 l=16.08  $ 0.1 V at 50 uA, same trim as xsink
-xpref PGATE PGATE S_PREF VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22  $ 50 uA at 0.39 uA/um, low Vsg keeps xsink out of triode at 1.62 V
+xpref PGATE PGATE S_PREF VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=5 ad=22.272 as=22.272 pd=155.34 ps=155.34  $ 50 uA at 0.39 uA/um, low Vsg keeps xsink out of triode at 1.62 V
 xrpref VDD S_PREF VSS sky130_fd_pr__res_high_po w=2.85 l=16.28  $ 0.1 V at 50 uA
 
 * OUTPUT LEGS
-xib1_lg IB1 PGATE S_IB1_LG VDD sky130_fd_pr__pfet_01v8 w=168 l=1 nf=21 ad=25.52 as=25.52 pd=182.4 ps=182.4  $ 1.3125 x xpref, 66 uA: M1 sits 7 % above its replica in LG, so this gives 3.4 mA
+xib1_lg IB1 PGATE S_IB1_LG VDD sky130_fd_pr__pfet_01v8 w=168 l=1 nf=7 ad=27.84 as=27.84 pd=194.32 ps=194.32  $ 1.3125 x xpref, 66 uA: M1 sits 7 % above its replica in LG, so this gives 3.4 mA
 xrib1_lg VDD S_IB1_LG VSS sky130_fd_pr__res_high_po w=2.85 l=12.11  $ 0.1 V at 66 uA
-xib1_hg IB1 GATE_IB1 S_IB1_HG VDD sky130_fd_pr__pfet_01v8 w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8  $ 1.1875 x xpref, adds up to 125 uA in HG
+xib1_hg IB1 GATE_IB1 S_IB1_HG VDD sky130_fd_pr__pfet_01v8 w=152 l=1 nf=8 ad=22.04 as=27.55 pd=154.32 ps=192.9  $ 1.1875 x xpref, adds up to 125 uA in HG
 xrib1_hg VDD S_IB1_HG VSS sky130_fd_pr__res_high_po w=2.85 l=13.52  $ 0.1 V at 59.4 uA
-xib2_lg IB2 PGATE S_IB2_LG VDD sky130_fd_pr__pfet_01v8 w=38.4 l=1 nf=5 ad=6.6816 as=6.6816 pd=47.82 ps=47.82  $ 0.3 x xpref
+xib2_lg IB2 PGATE S_IB2_LG VDD sky130_fd_pr__pfet_01v8 w=38.4 l=1 nf=2 ad=5.568 as=11.136 pd=38.98 ps=77.96  $ 0.3 x xpref
 xrib2_lg VDD S_IB2_LG VSS sky130_fd_pr__res_high_po w=2.85 l=57.19  $ 0.1 V at 15 uA
-xib2_hg IB2 GATE_IB2 S_IB2_HG VDD sky130_fd_pr__pfet_01v8 w=89.6 l=1 nf=11 ad=14.1731 as=14.1731 pd=101.2255 ps=101.2255  $ 0.7 x xpref, adds up to 50 uA in HG
+xib2_hg IB2 GATE_IB2 S_IB2_HG VDD sky130_fd_pr__pfet_01v8 w=89.6 l=1 nf=4 ad=12.992 as=19.488 pd=90.76 ps=136.14  $ 0.7 x xpref, adds up to 50 uA in HG
 xrib2_hg VDD S_IB2_HG VSS sky130_fd_pr__res_high_po w=2.85 l=23.79  $ 0.1 V at 35 uA
-xib3 IB3 PGATE S_IB3 VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22  $ 1 x xpref
+xib3 IB3 PGATE S_IB3 VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=5 ad=22.272 as=22.272 pd=155.34 ps=155.34  $ 1 x xpref
 xrib3 VDD S_IB3 VSS sky130_fd_pr__res_high_po w=2.85 l=16.28  $ 0.1 V at 50 uA
 
 * HG LEG SWITCHES
@@ -33,13 +33,13 @@ xpassp2 PGATE LGEN GATE_IB2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 
 xpullup2 GATE_IB2 HGEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leakage only, holds the LG-off gate at VDD
 
 * CASCODE GATE
-xvcas_src VCAS PGATE S_VCAS VDD sky130_fd_pr__pfet_01v8 w=51.2 l=1 nf=6 ad=7.424 as=9.8987 pd=52.94 ps=70.5867  $ 0.4 x xpref
+xvcas_src VCAS PGATE S_VCAS VDD sky130_fd_pr__pfet_01v8 w=51.2 l=1 nf=2 ad=7.424 as=14.848 pd=51.78 ps=103.56  $ 0.4 x xpref
 xrvcas_src VDD S_VCAS VSS sky130_fd_pr__res_high_po w=2.85 l=42.57  $ 0.1 V at 20 uA
 xvcas_diode VCAS VCAS VCAS_FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ Vgs of the cascode at 20 uA/um
 xrcas VCAS_FOOT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=35.99  $ 0.35 V at 20 uA
 
 * BODY BIAS
-xvbb_src VBB PGATE S_VBB VDD sky130_fd_pr__pfet_01v8 w=25.6 l=1 nf=3 ad=4.9493 as=4.9493 pd=35.2933 ps=35.2933  $ 0.2 x xpref
+xvbb_src VBB PGATE S_VBB VDD sky130_fd_pr__pfet_01v8 w=25.6 l=1 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78  $ 0.2 x xpref
 xrvbb_src VDD S_VBB VSS sky130_fd_pr__res_high_po w=2.85 l=86.41  $ 0.1 V at 10 uA
 xrbb VBB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.29  $ 0.2 V at 10 uA, 0.17 to 0.23 V over the sheet spread
 xcbb VBB VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, holds VBB against coupling from the well

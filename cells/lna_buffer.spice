@@ -25,11 +25,17 @@ XMBOFF VB6B LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 * 0.25 pF holds the leg's gate against M6B's drain swing
 XCB6B VB6B VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
+* OUTPUT MATCH
+* 22 ohm of poly in series with the follower's 1/gm (15 to 35 ohm over corners and modes) keeps the output near 50 ohm at the least gain
+XRO S5 S6 sky130_fd_pr__res_generic_po w=2.2 l=1
+
 * OUTPUT COUPLING
-* 9 pF, 7 ohm at 2.45 GHz
-XC4A S5 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4B S5 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4C S5 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4D S5 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4E S5 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 9 pF, 7 ohm at 2.45 GHz; bottom plates on S6, where the series resistor is already low impedance
+XC4A OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4B OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4C OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4D OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4E OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* metal-3 plates, 17.1 fF each from Magic's metal-3 figures, because the MIM model has none
+CPLC4 S6 VSS 85.6f
 .ends lna_buffer

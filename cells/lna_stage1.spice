@@ -20,7 +20,8 @@ XCB2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * LOW-GAIN STEERING
 * twice M2: in low gain two thirds of M1's current go to VDD instead of D1 (-9.5 dB)
-XM2S VDD VST S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4
+* 20 um fingers, since the extracted netlist carries a device per finger and slows the transients
+XM2S VDD VST S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
 * pfet pass, because VC2 sits too high for an nfet pass at ss, 1.62 V
 XMSTON VST HGEN VC2 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSTOFF VST HGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,8 +36,8 @@ XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
 XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
 XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 49 ohm, 48 times the DC resistance of LS (0.8 nH at Q = 12)
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=20 l=1.72
+* 49 ohm, 48 times the DC resistance of LS (0.8 nH at Q = 12), drawn as 7 strips of 2.85 um
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=19.95 l=1.72
 * 20 kohm: well above the source impedance seen at G1, and with C1 behind G1 settles a mode change within 1 us
 XRG1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 .ends lna_stage1

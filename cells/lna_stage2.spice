@@ -26,5 +26,6 @@ XC3 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * SHUNT-PEAKED LOAD
 * 100 ohm: sets the interstage gain near +9 dB and keeps D2 above 1.25 V at 1.62 V
-XRL2 D2 P2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+* two 5.73 um strips in parallel, 2.24 um long, because the generator draws none under 0.5 um (99.8 ohm drawn at tt)
+XRL2 D2 P2 VSS sky130_fd_pr__res_high_po w=11.46 l=2.24
 .ends lna_stage2

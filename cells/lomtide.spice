@@ -30,14 +30,27 @@ XRGBP HGEN GBP VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 * DC reference of the switch channels; 10 kohm, because with C1 and CIN it sets the tail of a mode change
 XRDC B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 
+* METAL-3 PLATES
+* The MIM model has no bottom-plate load. Magic's metal-3 figures (12.4 aF/um2, 41 aF/um of edge)
+* give 17.1 fF for each 30 x 30 um plate of 31.9 x 30.4 um.
+CPLCIN A VSS 85.6f
+CPLC1 C VSS 51.3f
+
 * SERIES CAPACITOR C1
 XC1A B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1B B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* GATE RESISTANCE
+* Neither the MOS model nor the extraction has gate resistance, so M1's is carried here as poly.
+* 96 fingers of 5 / 0.15 um contacted at both ends give W / (12 n L) = 0.0289 squares (l = 5, w = 172.8),
+* and 131 poly contacts on each gate bar give 213.88 / 262 = 0.82 ohm at the high corner's contact figure,
+* which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with the passives high.
+XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.82
+
 * COILS
-XLG C G1 coil lind=7.5n
-XLS S1 VSS coil lind=0.8n
+XLG C GL coil lind=7.5n
+XLS S1 VSS coil lind=0.65n
 XLD1 VDD D1 coil lind=8n
 XLD2 VDD P2 coil lind=2n
 
@@ -52,6 +65,8 @@ CWD1 D1 VSS 30f
 CWP2 P2 VSS 15f
 CWD2 D2 VSS 30f
 CWIB3 IB3 VSS 20f
-* PW1 to the deep n-well at VDD, 0.38 fF/um^2 over about 650 um^2
-CWPW1 PW1 VDD 250f
+
+* PW1 WELL
+* the kit's p-well to deep n-well junction, 0.38 fF/um2 at zero bias, over the planned 650 um2
+XDPW1 PW1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=102
 .ends lomtide

@@ -1,5 +1,6 @@
 """Shapes, contacts and devices of the sky130 layout, drawn with gdstk."""
 
+import math
 import subprocess
 import tempfile
 from pathlib import Path
@@ -107,13 +108,13 @@ def label(cell, layer, text, x, y):
 
 
 def cut_row(start, end, size, space):
-    """Centres of as many cuts as fit between start and end, spread evenly."""
+    """Centres of as many cuts as fit between start and end, centred, at an exact pitch on the grid."""
     count = int((end - start + space) / (size + space) + 1e-6)
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + (end - start - used) / 2 + size / 2
-    return [snap(first + index * (size + space)) for index in range(count)]
+    first = math.floor((start + (end - start - used) / 2 + size / 2) / GRID + 1e-6) * GRID
+    return [round(first + index * (size + space), 3) for index in range(count)]
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):

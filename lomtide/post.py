@@ -25,9 +25,11 @@ BAND_LOW, BAND_HIGH = 2.4e9, 2.5e9
 SWEEP_LOW, SWEEP_HIGH = 0.1e9, 10e9
 
 # STARTUP
-T_STEP1 = 10e-6  # s, mode step
-T_STEP2 = 20e-6  # s, step back
-T_END = 30e-6
+# The cold-start window outlasts the 5 us start-up row and its 1 us final average, and each mode-step
+# window three times its 1 us row, so a slow approach still shows as late.
+T_STEP1 = 6.5e-6  # s, mode step
+T_STEP2 = 9.5e-6  # s, step back
+T_END = 12.5e-6
 
 # TRAN
 TONE_CYCLES = 200
