@@ -3,16 +3,21 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 BENCH ?= sparam
+CROSSINGS := ss_cold_plow ss_hot_plow ff_cold_phigh ff_hot_phigh
 
-.PHONY: all tables signoff test pytest sim clean
+.PHONY: all tables layout signoff test pytest sim crossings clean
 
 all: signoff
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 
+layout:
+	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
+	$(PYTHON) -m layout.measure build/gds/lna_core.gds
+
 # every configuration, whole, then the results table
-signoff: tables
+signoff: tables layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -23,7 +28,7 @@ signoff: tables
 	  cat build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	done
 
-pytest:
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff
@@ -31,6 +36,18 @@ test: pytest signoff
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/lomtide.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the passives turned against the transistors, outside CI; the logs feed doc/crossings.rst
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in sparam noise startup bias_op startup_open; do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim crossings/lomtide_crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    grep -v '^row' build/crossings/$$bench.$$corner.log | head -n 3; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ VLG logain 0 0
 * COILS AND LOADS
 * the coils as in the top level, G1 held off RF by the input network's 5.4 pF, M5's gate on D2 and
 * the buffer's mirror diode on IB3
-XLG gl g1 coil lind=7.5n
+XLG gl g1 coil lind=7.2n
 CIN gl 0 5.4p
 XLS s1 0 coil lind=0.65n
 XLD1 vdd d1 coil lind=8n

@@ -28,8 +28,9 @@ XMSTOFF VST HGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 XCST VST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * DRAIN LOAD
-* 152 ohm across Ld1 (123 ohm at 2.45 GHz) sets D1's loaded Q near 1.2 and the first stage's gain
-XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.4
+* 235 ohm across Ld1 (123 ohm at 2.45 GHz) sets D1's loaded Q near 1.9. The first stage's gain then
+* keeps M3's and the loads' noise small at 85 C with the passives low, where NF is tightest.
+XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=2.9
 
 * REPLICA
 * M1 / 48 on the same body, 125 uA in high gain

@@ -44,12 +44,13 @@ XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * GATE RESISTANCE
 * Neither the MOS model nor the extraction has gate resistance, so M1's is carried here as poly.
 * 96 fingers of 5 / 0.15 um contacted at both ends give W / (12 n L) = 0.0289 squares (l = 5, w = 172.8),
-* and 131 poly contacts on each gate bar give 213.88 / 262 = 0.82 ohm at the high corner's contact figure,
-* which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with the passives high.
-XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.82
+* and 129 poly contacts on each gate bar give 213.88 / 258 = 0.83 ohm at the high corner's contact figure,
+* which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with the passives high. The layout
+* measure (python3 -m layout.measure) prints these values from the drawn GDS.
+XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.829
 
 * COILS
-XLG C GL coil lind=7.5n
+XLG C GL coil lind=7.2n
 XLS S1 VSS coil lind=0.65n
 XLD1 VDD D1 coil lind=8n
 XLD2 VDD P2 coil lind=2n
@@ -59,6 +60,7 @@ XCORE G1 S1 D1 P2 D2 PW1 IB3 IREF LOGAIN LGEN HGEN VDD VSS lna_core
 XBUF D2 RFOUT IB3 LGEN HGEN VDD VSS lna_buffer
 
 * ESTIMATED WIRE LOADS
+* routes from the core's edge to the coils and the buffer; inside the core the extraction holds them
 CWG1 G1 VSS 30f
 CWS1 S1 VSS 20f
 CWD1 D1 VSS 30f
@@ -67,6 +69,9 @@ CWD2 D2 VSS 30f
 CWIB3 IB3 VSS 20f
 
 * PW1 WELL
-* the kit's p-well to deep n-well junction, 0.38 fF/um2 at zero bias, over the planned 650 um2
-XDPW1 PW1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=650 perim=102
+* PW1 to the deep n-well at VDD over the drawn well, 441 um2 and 116.9 um (python3 -m layout.measure),
+* at the kit's pw2dn zero-bias figures: 0.3824 fF/um2 and 0.3743 fF/um give 212 fF. The kit's pw2dn
+* diode model itself pulls PW1 to 0.06 V in every low-gain transient, so its capacitance stands in.
+* Magic's extraction holds a smaller share of the same junction (0.12 fF/um2), which is then counted twice.
+CWPW1 PW1 VDD 212f
 .ends lomtide

@@ -64,3 +64,59 @@ the steering device takes two thirds of M1's current, so M2 runs at a lower dens
 cascode, M1's drain sits about 0.1 V higher than the replica's, and M1 carries 7 percent more than
 its ratio. IB1's low-gain share was cut from 71 to 66 uA so that M1 sits at 3.4 mA, which brought
 the worst sample to 6.56 mA. Scaling the replica's source resistor to LS at 0.8 nH later moved it to 6.64 mA.
+
+Noise figure over 4 dB at ff_hot once the layout was in
+-------------------------------------------------------
+
+The fifth corner (ff, 1.62 V, 85 C, passives low) read 3.64 dB on the schematic. Carrying M1's gate
+resistance (about 2.2 ohm), the metal-3 plates of CIN and C1 and the output resistor took it to 3.96 dB
+and moved high-gain S11 at tt from -14.2 to -11.3 dB, because the plates and Rg raised the input's real
+part to 62 ohm. The first extraction of lna_core then read 4.12 dB at ff_hot. A breakdown of the
+per-device noise at ff_hot showed LG's loss (0.40 of F - 1), M1 (0.33), the cascode M2 (0.19, up from
+0.13 on the schematic because of S2's wiring), M3 (0.17), the bypass switch (0.14) and RD1 (0.11).
+LS went from 0.8 to 0.65 nH, which brought the real part back, and LG from 7.5 to 7.2 nH. RD1 went from
+152 to 235 ohm, so that stage 1's gain holds down the interstage's and the loads' share at hot with the
+passives low. The extracted core then read 3.86 dB at ff_hot and 3.64 dB at ss_hot (``signoff sim`` of
+the noise bench on the extraction). A wider bypass switch (300 um) and a smaller LS (0.6 nH) were tried
+on the extraction too and did not help.
+
+The kit's pw2dn diode on PW1
+----------------------------
+
+With the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) on PW1 at the
+drawn well's area, the start-up bench stopped at 0.13 us into the cold ramp with "timestep too small"
+at ss_cold. A 50 ohm series resistor for the deep n-well's path let it run, but PW1 then sat at 0.06 V in
+every low-gain transient, at -40, 27 and 85 C, with VBB pulled from 0.21 to 0.11 V: about 5 uA left PW1
+through a junction that is reverse biased by 1.4 V. A DC sweep of the diode alone showed no such current.
+With a capacitor in its place PW1 sat at VBB (0.21 V) in both modes. The top level now carries the
+junction as its zero-bias capacitance at the drawn area and perimeter (212 fF), which is the larger
+figure over the operating range.
+
+Cut rows 5 nm short of their spacing
+------------------------------------
+
+The first contact-array helper snapped each cut centre to the 5 nm grid on its own. Where the free
+space was an odd number of grid steps, every other pitch came out 5 nm short, and KLayout's deck flagged
+via.2, via2.2 and licon spacing in the blocks. The helper now snaps the first cut and steps at the exact
+pitch.
+
+Wide metal-2 straps
+-------------------
+
+M2S's 20 um fingers gave metal-2 straps over 3 um wide at the 0.17 um gap that narrow straps use, which
+breaks the wide-metal spacing rule (m2.3ab). Its straps are redrawn with a 0.3 um gap, the bias legs use
+more, narrower straps, and stage 2 joins S4 with metal-2 teeth.
+
+RL2 below the generator's least length
+--------------------------------------
+
+RL2 (5.73 x 0.48 um) is shorter than the 0.5 um that Magic's res_high_po generator draws. It is two
+strips of 5.73 x 2.24 um in parallel, 99.8 ohm against 100.0 ohm at tt.
+
+Core current at ff_cold over the planned 9.2 mA
+-----------------------------------------------
+
+lna_core alone drew 8.49 mA at tt and 10.03 mA at ff_cold on the first extraction, against the plan's
+8.5 and about 9.2 mA. At 1.98 V M1 sits at a larger VDS than its replica, and its current rises by about
+10 percent (finding 9 of the plan's review). The schematic read 9.85 mA there. The row on the core alone
+was set at 11 mA, which bounds that rise at every corner of its configuration.

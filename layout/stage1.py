@@ -6,6 +6,7 @@ import gdstk
 from layout import draw as lay
 
 LENGTH = 0.15
+RD1_LENGTH = 2.9
 RPM = (86, 20)  # high-resistance poly marker
 RING = 0.6  # tap ring width
 TAP_TO_DIFF = 0.9  # PW1 tap ring to M1's diffusion, under Magic's 1.1 um well merge
@@ -77,7 +78,7 @@ def draw(kit_folder, labels=False):
     cell = gdstk.Cell("lna_stage1")
     kit = lay.kit_devices({
         "rs": ("res", 2.85, 1.72),
-        "rd1": ("res", 5.73, 1.4),
+        "rd1": ("res", 5.73, RD1_LENGTH),
         "rb": ("res", 0.35, 10.5),
         "rc2": ("res", 0.35, 5),
         "rg1": ("res", 0.35, 20.5),
@@ -163,7 +164,7 @@ def draw(kit_folder, labels=False):
     d1_y0, d1_y1 = m2_drain.y0 + 0.23, m2_drain.y1
     stack(cell, m2_drain.x0, d1_y0, m2_drain.x1, d1_y1, "met2", "met3")
     d1 = lay.box(cell, "met3", m2_drain.x0, d1_y0, WIDTH, d1_y1)
-    rd1 = lay.place(cell, kit["rd1"], 72.0, d1_y0 - 3.57)
+    rd1 = lay.place(cell, kit["rd1"], 72.0, d1_y0 - 2.87 - RD1_LENGTH / 2)
     pad = rd1["r1"][0]
     stack(cell, pad.x0, d1_y0, pad.x1, pad.y1, "met1", "met3")
     vdd_pad = rd1["r0"][0]

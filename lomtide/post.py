@@ -108,6 +108,16 @@ def startup(folder):
     return figures
 
 
+def startup_open(folder):
+    check_log(folder / "run.log")
+    time, current, pin = read_wrdata(folder / "startup_open.txt", 2)
+    return {
+        "open_idd_ma": 1e3 * final_value(time, current, 0.0, T_STEP1),
+        "open_settle_us": 1e6 * settle_time(time, current, 0.0, T_STEP1),
+        "open_pin_v": time_average(time, pin, T_STEP1 - FINAL_SPAN, T_STEP1),
+    }
+
+
 def tran(folder):
     check_log(folder / "run.log")
     time, incident, output, gate = read_wrdata(folder / "tran.txt", 3)
@@ -125,7 +135,7 @@ def tran(folder):
     return figures
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "startup": startup, "tran": tran}
+BENCHES = {"sparam": sparam, "noise": noise, "startup": startup, "startup_open": startup_open, "tran": tran}
 
 
 def main(arguments=None):

@@ -1,0 +1,76 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from layout import draw
+from layout.measure import LayoutError, gate, gate_resistor, netlist_values, well, well_capacitance
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = ROOT / "build" / "gds" / "lna_core.gds"
+TOP = ROOT / "cells" / "lomtide.spice"
+
+
+def write_device(path, ends):
+    device = draw.mos("lna_m1", "n", 5, 0.15, 4, ends=ends, dummies=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(device.cell)
+    library.write_gds(str(path))
+    return device
+
+
+# THE BUILT CORE
+
+def test_every_m1_finger_is_contacted_at_both_ends():
+    drawn = gate(CORE)
+    assert drawn["fingers"] == 96
+    assert drawn["width"] == pytest.approx(5.0)
+    assert drawn["length"] == pytest.approx(0.15)
+
+
+def test_gate_resistor_agrees_with_the_drawing():
+    drawn = gate_resistor(CORE)
+    carried = netlist_values(TOP, "XRG")
+    for key in ("w", "l", "r"):
+        assert carried[key] == pytest.approx(drawn[key], rel=0.005), key
+
+
+def test_well_capacitance_agrees_with_the_drawing():
+    drawn = well(CORE)
+    carried = netlist_values(TOP, "CWPW1")
+    assert carried["value"] == pytest.approx(well_capacitance(drawn), rel=0.005)
+
+
+# KNOWN DEVICES
+
+def test_both_ends_give_a_twelfth_of_a_square_per_finger(tmp_path):
+    device = write_device(tmp_path / "both.gds", ends=2)
+    resistor = gate_resistor(tmp_path / "both.gds")
+    assert resistor["w"] == pytest.approx(12 * 4 * 0.15)
+    assert resistor["l"] == pytest.approx(5.0)
+    assert resistor["r"] == pytest.approx(213.88 / sum(device.gate_contacts), rel=1e-3)
+
+
+def test_a_finger_contacted_at_one_end_fails(tmp_path):
+    write_device(tmp_path / "one.gds", ends=1)
+    with pytest.raises(LayoutError, match="bottom"):
+        gate(tmp_path / "one.gds")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(LayoutError, match="missing"):
+        gate(tmp_path / "none.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    with pytest.raises(LayoutError):
+        gate(path)
+
+
+def test_missing_instance_fails(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("* top\nXRB a b sky130_fd_pr__res_generic_po w=1 l=1\n")
+    with pytest.raises(LayoutError, match="XRG"):
+        netlist_values(path, "XRG")
