@@ -60,14 +60,15 @@ own names; rows that we added for the plan's own rules are marked (project).
    * - 9
      - The replica near VDS = 0.45 V against M1 at 0.75 to 1.2 V moves stage 1's current by 5 to 15 percent.
      - minor
-     - The replica has its own cascode and a source resistor scaled from LS's loss (see row 13).
+     - The replica has its own cascode and a source resistor scaled from LS's loss (see row P1).
      - hg_idd, lg_idd
    * - 10
      - PW1's capacitance to the deep n-well lets the body follow the source, moving Zin by several ohm,
        and the extraction understates that capacitance.
      - minor
-     - Zin sized with the well estimate on PW1; the pw2dn bound is run once after extraction.
-     - hg_s11, lg_s11; the pw2dn run is not built yet and is listed as pending
+     - Zin sized with the well estimate on PW1; after extraction the well's junction is carried in the
+       top level at the drawn area (row 17).
+     - hg_s11, lg_s11 on the extracted core
    * - 11
      - LG of 4 nH with a small LS asks gm/ID beyond nfet_01v8.
      - minor
@@ -77,30 +78,107 @@ own names; rows that we added for the plan's own rules are marked (project).
      - An open LOGAIN pin floats, and the transient operating point hides the singular node.
      - minor
      - A weak pull-down reads an open pin as high gain; the measurement code refuses a transient operating point.
-     - the crossing run with LOGAIN open (listed as pending); the fallback test of the measurement code
-   * - 13
+     - the start-up with LOGAIN open at every crossing (doc/crossings.rst); the fallback test of the
+       measurement code
+   * - P1
      - A replica cascode with its gate at VDD cannot be diode-connected: its drain would sit at the replica's
        VGS, below its own source near VDD - VGS.
      - serious
      - VCAS is a wide-swing cascode bias, a diode at M2's density over 0.35 V. M2 and the replica cascode
        share it, so M1 and the replica both sit at VDS near 0.35 V. Stage 2 uses the same scheme.
      - hg_idd, lg_idd, hg_idd_mc, lg_idd_mc
-   * - 14
+   * - P2
      - A shunt attenuator at RFIN cannot cut M1's swing by 10 dB and keep the match: the branch current
        falls by about 0.3 dB.
      - serious
      - A series resistor ahead of C1, bypassed by a switch in high gain, with a switched shunt resistor.
        The bypass switch's on-resistance and capacitance are in the match and the noise figure.
      - lg_gate_cut (project), lg_s11, hg_nf
-   * - 15
+   * - P3
      - RFIN is specified as DC blocked, but the attenuator hung from RFIN ahead of C1: a 0.9 V driver
        would push about 7.5 mA into the shunt in low gain.
      - serious
      - A coupling capacitor between RFIN and the attenuator, and C1 between the attenuator and G1.
      - rfin_dc_hg and rfin_dc_lg (project), with RFIN driven at 0.9 V in the start-up bench
-   * - 16
+   * - P4
      - Nothing bounded PW1's forward bias, and the models cannot show the vertical NPN conducting
        if the bias were taken from a gate near 0.7 V.
      - serious
      - VBB is made by lna_bias (a mirrored current in res_high_po) and reaches PW1 through 10 kohm.
      - body_bias (project), at every corner in both modes over the cold start and the mode steps
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit and the plan for the drawn core and the model were reviewed again. Rows 14,
+19 and 20 concern the model and the datasheet, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Neither nfet_01v8's model nor the capacitance-only extraction has gate resistance. M1 contacted
+       at one end gives about 7 ohm, which moved NF at ss_hot from 3.30 to 3.91 dB.
+     - serious
+     - Every M1 finger runs into a contacted poly bar at both ends (129 contacts a bar). The top level
+       carries Rg as res_generic_po, w = 172.8 and l = 5 um (W / 12 n L squares) plus 0.83 ohm of
+       contacts, about 2.2 ohm at tt. M3's estimate (5 ohm) moved hg_nf at ff_hot by under 0.01 dB on
+       the schematic, so it is not carried.
+     - hg_nf, hg_nf_mc, hg_s11 on the extracted core; the layout tests, which read the built GDS for
+       both-end contacts and for Rg's size
+   * - 14
+     - The model fault as planned (the low-gain leg on the wrong phase) raises the low-gain current, so
+       it can only help lg_iip3.
+     - serious
+     - A graded slip that starves the low-gain path, planted with the model.
+     - the faults check, once the model is built (pending)
+   * - 15
+     - Magic writes every finger as a device, so the extracted transients run several times slower.
+     - serious
+     - M2S is drawn as 24 fingers of 20 um and the bias legs as 1 to 8 fingers; the extraction holds
+       289 MOS devices. The start-up deck runs 12.5 us a mode, and the tran deck's step is held to
+       50 ps at most. Each bench's minutes come from timed runs on the extraction.
+     - the CI log, recorded in the README
+   * - 16
+     - The follower's 1/gm of about 20 ohm left S22 at -4.8 dB in band at ff_cold.
+     - minor
+     - 22 ohm of poly (res_generic_po) between the follower and C4.
+     - hg_s22 and lg_s22 (project)
+   * - 17
+     - Magic extracts PW1 to the deep n-well at 0.12 fF/um2 over its own derived well, and a PW1
+       diffusion more than about 1.1 um from other diffusion or a tap becomes a well of its own.
+     - minor
+     - Every PW1 diffusion lies within 0.9 um of the PW1 tap ring. The top level carries the junction
+       at the drawn well (441 um2, 116.9 um) as the kit's pw2dn zero-bias capacitance, 212 fF, because
+       the kit's diode model itself pulls PW1 down in low-gain transients (pending row).
+     - LVS; hg_s11, lg_s11 and hg_nf on the extracted core; the layout test that checks the carried
+       value against the drawn well
+   * - 18
+     - The MIM model has no bottom-plate load, and the plates of CIN, C1 and C4 are in no run.
+     - minor
+     - 85.6 fF on the attenuator node, 51.3 fF between C1 and LG and 85.6 fF on the follower's side of
+       C4, from Magic's metal-3 figures.
+     - hg_s11, lg_s11, hg_s22
+   * - 19
+     - A cubic fitted where the low-gain gain moves by 0.03 dB can take either sign, and a P1dB level
+       lets the off bypass switch's junction clip.
+     - minor
+     - Stated levels and reltol below the switch's limit, with the clipping level printed.
+     - lg_iip3, once the model is built (pending)
+   * - 20
+     - Low-gain HD2 is -14 dBc at -12 dBm and no row judges it.
+     - minor
+     - None in the circuit; the datasheet states it with its run.
+     - the datasheet, with the model
+   * - 21
+     - The worst NF and gain corner, hot with the passives low, was not a locked corner.
+     - serious
+     - ff_hot (ff, 1.62 V, 85 C, passives low) is locked as a fifth corner. The crossings turn the
+       passives against the transistors at both temperatures.
+     - every row at ff_hot; make crossings (doc/crossings.rst)

@@ -85,54 +85,14 @@ def small_mos(name, kind, width, length):
 
 # WIRING HELPERS
 
-CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2, "via3": 0.2}
-CUT_LAYERS = {drawing.LAYERS[name]: name for name in CUT_SPACE}
-
-
-def even_cuts(cell):
-    """True when no two neighbouring cuts of cell sit closer than their rule."""
-    rows = {}
-    for polygon in cell.polygons:
-        name = CUT_LAYERS.get((polygon.layer, polygon.datatype))
-        if name:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            rows.setdefault((name, "x", round(y0, 3)), []).append((x0, x1))
-            rows.setdefault((name, "y", round(x0, 3)), []).append((y0, y1))
-    for (name, _, _), spans in rows.items():
-        spans.sort()
-        for (_, end), (start, _) in zip(spans, spans[1:]):
-            if start - end < CUT_SPACE[name] - 1e-6:
-                return False
-    return True
-
-
-def fitted(function, cell, x0, y0, x1, y1, *options):
-    """Call function on the box, pulled in by up to 10 nm where that evens out its cut rows.
-
-    draw.cut_row snaps each centre on its own, so a row whose first centre falls on a half grid
-    alternates its pitch by 5 nm and breaks the cut spacing rule.
-    """
-    for dx in (0.0, 0.005, 0.01):
-        for dy in (0.0, 0.005, 0.01):
-            trial = gdstk.Cell("trial")
-            function(trial, x0, y0, x1 - dx, y1 - dy, *options)
-            if even_cuts(trial):
-                return function(cell, x0, y0, x1 - dx, y1 - dy, *options)
-    raise ValueError(f"no even cut rows in {x0} {y0} {x1} {y1}")
-
-
 def stack(cell, shape, bottom, top):
-    fitted(drawing.via, cell, shape.x0, shape.y0, shape.x1, shape.y1, bottom, top)
+    drawing.via(cell, shape.x0, shape.y0, shape.x1, shape.y1, bottom, top)
 
 
-def even_mos(name, kind, width, fingers):
-    """An L = 1 um MOS whose strap count gives even via rows, and no strap wider than 3 um (met2.3b)."""
-    default = max(1, int(width // 2.5))
-    for count in sorted(range(int(width // 6.0) + 1, default + 1), key=lambda count: abs(count - default)):
-        device = drawing.mos(f"lna_bias_{name}", kind, width, 1.0, fingers, ends=1, dummies=True, straps=count)
-        if even_cuts(device.cell):
-            return device
-    raise ValueError(f"{name}: no strap count gives even via rows")
+def wide_mos(name, kind, width, fingers):
+    """An L = 1 um MOS with a strap every 2.5 um of finger, so no strap is wider than 3 um (met2.3b)."""
+    return drawing.mos(f"lna_bias_{name}", kind, width, 1.0, fingers, ends=1, dummies=True,
+                       straps=max(1, int(width // 2.5)))
 
 
 def straps(cell, mos):
@@ -247,7 +207,7 @@ def draw(kit_folder, labels=False):
     res_cursor = pfet_cursor
     placed = []
     for name, fingers, width, segments, drain_net, gate_net in LEGS:
-        device = even_mos(name, "p", width, fingers)
+        device = wide_mos(name, "p", width, fingers)
         (bx0, _), (bx1, _) = device.cell.bounding_box()
         strap = device.source[0]
 
@@ -278,9 +238,7 @@ def draw(kit_folder, labels=False):
 
     ntap_x1 = max(pfet_cursor, res_cursor) + 0.5
     drawing.box(cell, "nwell", well_x0, well_x0, ntap_x1 + drawing.NWELL_PDIFF, ntap_y1 + drawing.NWELL_PDIFF)
-    ntap_bottom, ntap_top, ntap_left, ntap_right = fitted(
-        lambda target, x0, y0, x1, y1: drawing.tap_ring(target, "n", x0, y0, x1, y1, RING),
-        cell, ntap_x0, ntap_y0, ntap_x1, ntap_y1)
+    ntap_bottom, ntap_top, ntap_left, ntap_right = drawing.tap_ring(cell, "n", ntap_x0, ntap_y0, ntap_x1, ntap_y1, RING)
 
     pgate = [mos for _, mos, _, _, gate, _ in placed if gate == "PGATE"]
     drawing.box(cell, "met1", min(m["gate"][0].x0 for m in pgate), gate_line[0],
@@ -291,8 +249,7 @@ def draw(kit_folder, labels=False):
     drawing.box(cell, "met1", ntap_left.x0, ntap_top.y0, ntap_left.x1, vdd_bar.y1)
 
     height = drawing.snap(vdd_bar.y1 + 0.4 + RING + EDGE)
-    ring = fitted(lambda target, x0, y0, x1, y1: drawing.tap_ring(target, "p", x0, y0, x1, y1, RING),
-                  cell, EDGE, EDGE, WIDTH - EDGE, height - EDGE)
+    ring = drawing.tap_ring(cell, "p", EDGE, EDGE, WIDTH - EDGE, height - EDGE, RING)
     ring_bottom, ring_top = ring[0], ring[1]
 
     for name, mos, strips, drain_net, gate_net, riser_x in placed:
@@ -351,8 +308,8 @@ def draw(kit_folder, labels=False):
     # xref and xsink on the substrate, drain tops level, source resistors straight below
     res_bottom = EDGE + RING + 0.9
     ref_top = 47.3
-    ref = even_mos("xref", "n", 24.0, 2)
-    sink = even_mos("xsink", "n", 24.28, 1)
+    ref = wide_mos("xref", "n", 24.0, 2)
+    sink = wide_mos("xsink", "n", 24.28, 1)
     (rx0, _), (rx1, _) = ref.cell.bounding_box()
     (sx0, _), _ = sink.cell.bounding_box()
     xref = drawing.place(cell, ref, column_x - rx0, ref_top - 24.0)
@@ -389,8 +346,7 @@ def draw(kit_folder, labels=False):
 
     # substrate tap beside the pair, standing on the guard ring
     tap_x = drawing.snap(max(sink_drains[0].x1, rsink["extent"][0].x1) + 1.0)
-    fitted(lambda target, x0, y0, x1, y1: drawing.tap_strip(target, "p", x0, y0, x1, y1),
-           cell, tap_x, EDGE + RING, tap_x + RING, ref_top)
+    drawing.tap_strip(cell, "p", tap_x, EDGE + RING, tap_x + RING, ref_top)
 
     # VSS, HGEN and LGEN ports
     x0 = tap_x + RING + 1.5
@@ -467,8 +423,7 @@ def draw(kit_folder, labels=False):
         diff = device.terminals["diff"][0]
         row[name] = drawing.place(cell, device, cursor - diff.x0, row_y)
         cursor = row[name]["diff"][0].x1 + DEVICE_SPACE
-    ntap = fitted(lambda target, x0, y0, x1, y1: drawing.tap_strip(target, "n", x0, y0, x1, y1),
-                  cell, cursor - 0.3, row_y, cursor + 0.3, row_y + 5.0)
+    ntap = drawing.tap_strip(cell, "n", cursor - 0.3, row_y, cursor + 0.3, row_y + 5.0)
     drawing.box(cell, "nwell", well, row_y - 0.5, cursor + 0.8, row_y + 5.5)
     cluster_x1 = cursor + 1.0
 

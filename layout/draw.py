@@ -1,5 +1,3 @@
-"""Shapes, contacts and devices of the sky130 layout, drawn with gdstk."""
-
 import math
 import subprocess
 import tempfile
@@ -144,6 +142,7 @@ def via(cell, x0, y0, x1, y1, bottom, top):
             raise ValueError(f"no {name} fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
         box(cell, below, x0, y0, x1, y1)
         box(cell, metal, x0, y0, x1, y1)
+    return Rect(top, x0, y0, x1, y1)
 
 
 def ring(cell, layer, x0, y0, x1, y1, width):
@@ -263,10 +262,11 @@ def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, 
     if straps is None:
         straps = max(1, int(width // 2.5))
     band = width / (2 * straps)
+    gap = 0.26 if band > 3.2 else 0.13  # metal 2 over 3 um wide needs 0.28 um of space (m2.3ab)
     source_straps, drain_straps = [], []
     for index in range(2 * straps):
         y0 = snap(index * band + 0.04)
-        y1 = snap((index + 1) * band - 0.13)
+        y1 = snap((index + 1) * band - gap)
         if y1 - y0 < 0.32:
             raise ValueError(f"{name}: {width} um fingers are too short for {straps} straps a side")
         is_source = index % 2 == 0

@@ -1,4 +1,3 @@
-import math
 import sys
 
 import gdstk
@@ -21,59 +20,6 @@ HOLE_TO_PTAP = 0.45
 WIDTH, HEIGHT = 90.0, 54.5
 
 
-# CUTS AND STACKS
-# lay.cut_row snaps each cut centre on its own, so a slack of an odd number of grid steps leaves
-# some pitches 5 nm short of the spacing rule. These place the first cut on the grid and step exactly.
-
-def cut_row(start, end, size, space):
-    count = int((end - start + space) / (size + space) + 1e-6)
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    first = math.floor((start + (end - start - used) / 2 + size / 2) / lay.GRID + 1e-6) * lay.GRID
-    return [round(first + index * (size + space), 3) for index in range(count)]
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    placed = 0
-    for x in cut_row(x0, x1, size, space):
-        for y in cut_row(y0, y1, size, space):
-            lay.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-            placed += 1
-    return placed
-
-
-def stack(cell, x0, y0, x1, y1, bottom, top):
-    """Cuts and metal from layer bottom up to layer top over the box, as lay.via draws them."""
-    lower, upper = lay.STACK.index(bottom), lay.STACK.index(top)
-    for index in range(lower + 1, upper + 1):
-        metal_name, below = lay.STACK[index], lay.STACK[index - 1]
-        name, size, space, low_all, low_two, up_all, up_two = lay.CUTS[metal_name]
-        along, across = max(low_two, up_two), max(low_all, up_all)
-        if x1 - x0 >= y1 - y0:
-            inner = (x0 + along, y0 + across, x1 - along, y1 - across)
-        else:
-            inner = (x0 + across, y0 + along, x1 - across, y1 - along)
-        if cuts(cell, name, *inner, size, space) == 0:
-            raise ValueError(f"no {name} fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
-        lay.box(cell, below, x0, y0, x1, y1)
-        lay.box(cell, metal_name, x0, y0, x1, y1)
-    return lay.Rect(top, x0, y0, x1, y1)
-
-
-def restrap(device, gap=0.3):
-    """Redraw a mos's two straps with the 0.28 um that metal 2 over 3 um wide needs between them."""
-    device.cell.filter([lay.LAYERS["met2"], lay.LAYERS["via1"]], remove=True)
-    height = device.diff.y1
-    bands = ((0.04, height / 2 - gap / 2), (height / 2 + gap / 2, height - 0.13))
-    straps = []
-    for (y0, y1), chosen in zip(bands, (device.stripes[0::2], device.stripes[1::2])):
-        for stripe in chosen:
-            cuts(device.cell, "via1", stripe.x0 + 0.055, y0 + 0.085, stripe.x1 - 0.055, y1 - 0.085, 0.15, 0.17)
-        straps.append(lay.box(device.cell, "met2", device.stripes[0].x0, y0, device.stripes[-1].x1, y1))
-    device.source, device.drain = [straps[0]], [straps[1]]
-
-
 def draw(kit_folder, labels=False):
     cell = gdstk.Cell("lna_stage1")
     kit = lay.kit_devices({
@@ -91,7 +37,6 @@ def draw(kit_folder, labels=False):
     mr = lay.mos("lna_mr", "n", 5, LENGTH, 2, ends=1, dummies=True, straps=1)
     m2 = lay.mos("lna_m2", "n", 5, LENGTH, 48, ends=1, straps=1)
     m2s = lay.mos("lna_m2s", "n", 20, LENGTH, 24, ends=1, straps=1)
-    restrap(m2s)
     mrc = lay.mos("lna_mrc", "n", 5, LENGTH, 1, ends=1, straps=1)
     mston = lay.mos("lna_mston", "p", 1, LENGTH, 1, ends=1)
     mstoff = lay.mos("lna_mstoff", "n", 1, LENGTH, 1, ends=1)
@@ -134,56 +79,56 @@ def draw(kit_folder, labels=False):
 
     # G1: BOTH GATE BARS TO THE LEFT TRUNK
     top_bar, bottom_bar = p_m1["gate"]
-    stack(cell, top_bar.x0, top_bar.y0, top_bar.x1, top_bar.y0 + 0.53, "met1", "met2")
-    stack(cell, bottom_bar.x0, bottom_bar.y1 - 0.53, bottom_bar.x1, bottom_bar.y1, "met1", "met2")
+    lay.via(cell, top_bar.x0, top_bar.y0, top_bar.x1, top_bar.y0 + 0.53, "met1", "met2")
+    lay.via(cell, bottom_bar.x0, bottom_bar.y1 - 0.53, bottom_bar.x1, bottom_bar.y1, "met1", "met2")
     top_bus = lay.box(cell, "met2", 0.4, top_bar.y0, top_bar.x1, top_bar.y0 + 2.53)
     bottom_bus = lay.box(cell, "met2", 0.4, bottom_bar.y1 - 2.53, bottom_bar.x1, bottom_bar.y1)
-    stack(cell, 0.4, top_bus.y0, 4.3, top_bus.y1, "met2", "met3")
-    stack(cell, 0.4, bottom_bus.y0, 4.3, bottom_bus.y1, "met2", "met3")
+    lay.via(cell, 0.4, top_bus.y0, 4.3, top_bus.y1, "met2", "met3")
+    lay.via(cell, 0.4, bottom_bus.y0, 4.3, bottom_bus.y1, "met2", "met3")
     rg1 = lay.place(cell, kit["rg1"], 2.3, row_y)
     pad = rg1["r0"][0]
-    stack(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
+    lay.via(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
     trunk = lay.box(cell, "met3", 0.0, bottom_bus.y0, 4.3, pad.y1)
 
     # S1: SOURCES DOWN TO THE BOTTOM EDGE
     source, drain = p_m1["source"][0], p_m1["drain"][0]
-    stack(cell, source.x0, source.y0, source.x1, source.y1 - 0.27, "met2", "met3")
+    lay.via(cell, source.x0, source.y0, source.x1, source.y1 - 0.27, "met2", "met3")
     s1 = lay.box(cell, "met3", source.x0, 0.0, source.x1, source.y1 - 0.27)
 
     # S2: M1 DRAINS UP TO THE CASCODE SOURCES
-    stack(cell, drain.x0, drain.y0 + 0.03, drain.x1, drain.y1, "met2", "met3")
+    lay.via(cell, drain.x0, drain.y0 + 0.03, drain.x1, drain.y1, "met2", "met3")
     m2s_source, m2s_drain = p_m2s["source"][0], p_m2s["drain"][0]
     m2_source, m2_drain = p_m2["source"][0], p_m2["drain"][0]
-    stack(cell, m2s_source.x0, m2s_source.y0, m2s_source.x1, m2s_source.y1 - 0.17, "met2", "met3")
-    stack(cell, m2_source.x0, m2_source.y0, m2_source.x1, m2_source.y1, "met2", "met3")
+    lay.via(cell, m2s_source.x0, m2s_source.y0, m2s_source.x1, m2s_source.y1 - 0.17, "met2", "met3")
+    lay.via(cell, m2_source.x0, m2_source.y0, m2_source.x1, m2_source.y1, "met2", "met3")
     lay.box(cell, "met3", drain.x0, drain.y0 + 0.03, drain.x1, row_y - 0.2)
     lay.box(cell, "met3", m2s_source.x0, row_y - 0.3, m2s_source.x1, m2s_source.y1 - 0.17)
     lay.box(cell, "met3", m2_source.x0, row_y - 0.3, m2_source.x1, m2_source.y1)
 
     # D1: M2 DRAIN TO THE RIGHT EDGE, RD1 TO VDD
     d1_y0, d1_y1 = m2_drain.y0 + 0.23, m2_drain.y1
-    stack(cell, m2_drain.x0, d1_y0, m2_drain.x1, d1_y1, "met2", "met3")
+    lay.via(cell, m2_drain.x0, d1_y0, m2_drain.x1, d1_y1, "met2", "met3")
     d1 = lay.box(cell, "met3", m2_drain.x0, d1_y0, WIDTH, d1_y1)
     rd1 = lay.place(cell, kit["rd1"], 72.0, d1_y0 - 2.87 - RD1_LENGTH / 2)
     pad = rd1["r1"][0]
-    stack(cell, pad.x0, d1_y0, pad.x1, pad.y1, "met1", "met3")
+    lay.via(cell, pad.x0, d1_y0, pad.x1, pad.y1, "met1", "met3")
     vdd_pad = rd1["r0"][0]
-    stack(cell, vdd_pad.x0, vdd_pad.y0, vdd_pad.x1, vdd_pad.y1, "met1", "met4")
+    lay.via(cell, vdd_pad.x0, vdd_pad.y0, vdd_pad.x1, vdd_pad.y1, "met1", "met4")
 
     # VC2: CASCODE GATES
     m2_bar, mrc_bar = p_m2["gate"][0], p_mrc["gate"][0]
-    stack(cell, m2_bar.x0, m2_bar.y0, m2_bar.x1, m2_bar.y0 + 0.53, "met1", "met2")
-    stack(cell, mrc_bar.x0, mrc_bar.y0, mrc_bar.x1, mrc_bar.y0 + 0.53, "met1", "met2")
+    lay.via(cell, m2_bar.x0, m2_bar.y0, m2_bar.x1, m2_bar.y0 + 0.53, "met1", "met2")
+    lay.via(cell, mrc_bar.x0, mrc_bar.y0, mrc_bar.x1, mrc_bar.y0 + 0.53, "met1", "met2")
     vc2_bus = lay.box(cell, "met2", m2_bar.x0, m2_bar.y0, mrc_bar.x1, m2_bar.y0 + 1.53)
     mim_y = vc2_bus.y1 + 0.8
     vc2_column = lay.box(cell, "met2", 45.5, vc2_bus.y0, 46.3, mim_y + 14.7)
 
     # REPLICA: RS, RD AND IB1
     mr_source, mr_drain = p_mr["source"][0], p_mr["drain"][0]
-    stack(cell, mr_source.x0, mr_source.y0, mr_source.x1, mr_source.y1 - 0.27, "met2", "met3")
-    stack(cell, mr_drain.x0, mr_drain.y0 + 0.03, mr_drain.x1, mr_drain.y1, "met2", "met3")
+    lay.via(cell, mr_source.x0, mr_source.y0, mr_source.x1, mr_source.y1 - 0.27, "met2", "met3")
+    lay.via(cell, mr_drain.x0, mr_drain.y0 + 0.03, mr_drain.x1, mr_drain.y1, "met2", "met3")
     mrc_source, mrc_drain = p_mrc["source"][0], p_mrc["drain"][0]
-    stack(cell, mrc_source.x0, mrc_source.y0, mrc_source.x1, mrc_source.y1, "met2", "met3")
+    lay.via(cell, mrc_source.x0, mrc_source.y0, mrc_source.x1, mrc_source.y1, "met2", "met3")
     lay.box(cell, "met3", mr_drain.x0, mr_drain.y0 + 0.03, mr_drain.x1, mrc_source.y1)
 
     rs_x = 56.5
@@ -198,14 +143,14 @@ def draw(kit_folder, labels=False):
         cell.add(gdstk.rectangle((poly_x0 - margin, extent.y0 + 0.2 - margin), (poly_x1 + margin, extent.y1 - 0.2 + margin),
                                  layer=layer[0], datatype=layer[1]))
     rs_top = lay.Rect("met1", first["r1"][0].x0, first["r1"][0].y0, last["r1"][0].x1, last["r1"][0].y1)
-    stack(cell, rs_top.x0, rs_top.y0, rs_top.x1, rs_top.y1, "met1", "met3")
+    lay.via(cell, rs_top.x0, rs_top.y0, rs_top.x1, rs_top.y1, "met1", "met3")
     lay.box(cell, "met3", mr_source.x0, rs_top.y0, rs_top.x0, mr_source.y1 - 0.27)
     # the strips' lower pads go to VSS through the guard ring
     lay.box(cell, "met1", first["r0"][0].x0, 0.5, last["r0"][0].x1, first["r0"][0].y1)
 
     mr_bar = p_mr["gate"][0]
     ib1_x0, ib1_x1 = ring_x1 - RING - 0.06, ring_x1 + 0.04
-    stack(cell, mr_bar.x0, mr_bar.y0, mr_bar.x1, mr_bar.y0 + 0.53, "met1", "met2")
+    lay.via(cell, mr_bar.x0, mr_bar.y0, mr_bar.x1, mr_bar.y0 + 0.53, "met1", "met2")
     lay.box(cell, "met2", mr_bar.x0, mr_bar.y0, ib1_x1, mr_bar.y0 + 0.53)
     lay.box(cell, "met2", mrc_drain.x0, mrc_drain.y0, ib1_x1, mrc_drain.y1)
     channel_y = mim_y + 23.86 + 0.45
@@ -213,20 +158,20 @@ def draw(kit_folder, labels=False):
 
     # PW1: PORT BELOW, RB TO VBB
     pw1_x0 = s1.x1 + 1.55
-    stack(cell, pw1_x0, ring_y0, ring_x1, ring_y0 + RING, "met1", "met3")
+    lay.via(cell, pw1_x0, ring_y0, ring_x1, ring_y0 + RING, "met1", "met3")
     pw1 = lay.box(cell, "met3", pw1_x0, 0.0, pw1_x0 + 2.0, ring_y0 + RING)
     # 0.84 um between the implant markers of RS and RB
     rb = lay.place(cell, kit["rb"], rs_x + 14.86, first["extent"][0].y1 + 1.3, rotation=90)
     link_y0, link_y1 = rb["r0"][0].cy - 0.5, rb["r0"][0].cy + 0.5
-    stack(cell, ring_x1 - RING, link_y0 - 0.1, ring_x1, link_y1, "met1", "met2")
+    lay.via(cell, ring_x1 - RING, link_y0 - 0.1, ring_x1, link_y1, "met1", "met2")
     left, right = sorted((rb["r0"][0], rb["r1"][0]), key=lambda shape: shape.x0)
-    stack(cell, left.x0, link_y0, left.x1, link_y1, "met1", "met2")
+    lay.via(cell, left.x0, link_y0, left.x1, link_y1, "met1", "met2")
     lay.box(cell, "met2", ring_x1 - RING, link_y0, left.x1, link_y1)
-    stack(cell, right.x0, link_y0, right.x1, link_y1, "met1", "met2")
+    lay.via(cell, right.x0, link_y0, right.x1, link_y1, "met1", "met2")
     vbb_x0 = WIDTH - 4.0
     lay.box(cell, "met2", right.x0, link_y0, vbb_x0 + 0.8, link_y1)
     lay.box(cell, "met2", vbb_x0, link_y0, vbb_x0 + 0.8, HEIGHT - 1.6)
-    stack(cell, vbb_x0, HEIGHT - 2.5, vbb_x0 + 2.0, HEIGHT - 1.6, "met2", "met3")
+    lay.via(cell, vbb_x0, HEIGHT - 2.5, vbb_x0 + 2.0, HEIGHT - 1.6, "met2", "met3")
     vbb = lay.box(cell, "met3", vbb_x0, HEIGHT - 2.5, vbb_x0 + 2.0, HEIGHT)
 
     # MIMS
@@ -237,10 +182,10 @@ def draw(kit_folder, labels=False):
 
     # VST: M2S GATE, SWITCH DRAINS, CST
     m2s_bar = p_m2s["gate"][0]
-    stack(cell, m2s_bar.x0, m2s_bar.y0, m2s_bar.x1, m2s_bar.y0 + 0.48, "met1", "met2")
+    lay.via(cell, m2s_bar.x0, m2s_bar.y0, m2s_bar.x1, m2s_bar.y0 + 0.48, "met1", "met2")
     lay.box(cell, "met2", m2s_bar.x0, m2s_bar.y0, 19.75, m2s_bar.y0 + 0.48)
     # the landing keeps 1.2 um from CST's bottom plate and 0.4 um from the VDD plate
-    stack(cell, 18.1, m2s_bar.y0 - 0.6, 19.75, m2s_bar.y0 + 1.1, "met2", "met4")
+    lay.via(cell, 18.1, m2s_bar.y0 - 0.6, 19.75, m2s_bar.y0 + 1.1, "met2", "met4")
     lay.box(cell, "met4", 18.1, m2s_bar.y0 - 0.6, cst["top"][0].x0 + 0.6, m2s_bar.y0 + 1.1)
 
     # STEERING SWITCHES
@@ -256,17 +201,17 @@ def draw(kit_folder, labels=False):
         left_strap = device["source"][0]
         lay.box(cell, "met2", 53.2, left_strap.y0, left_strap.x0, left_strap.y1)
     lay.box(cell, "met2", 53.2, p_off["source"][0].y0, 53.8, p_on["source"][0].y1)
-    stack(cell, 53.0, off_y + 2.4, 54.0, off_y + 3.6, "met2", "met4")
+    lay.via(cell, 53.0, off_y + 2.4, 54.0, off_y + 3.6, "met2", "met4")
     lay.box(cell, "met4", cst["top"][0].x1 - 0.4, off_y + 2.4, 54.0, off_y + 3.6)
 
     off_right = p_off["stripes"][1]
     lay.box(cell, "met1", off_right.x0, off_y, 56.3, off_y + 0.6)
-    stack(cell, 56.3, off_y - 0.2, 56.9, off_y + 1.2, "met1", "met3")
+    lay.via(cell, 56.3, off_y - 0.2, 56.9, off_y + 1.2, "met1", "met3")
     lay.box(cell, "met3", 56.3, off_y - 0.2, cb2["plate"][0].x0, off_y + 1.2)
 
     on_right = p_on["drain"][0]
     lay.box(cell, "met2", on_right.x1, on_right.y0, 60.0, on_right.y1)
-    stack(cell, 59.0, on_y + 0.3, 60.0, on_y + 1.3, "met2", "met4")
+    lay.via(cell, 59.0, on_y + 0.3, 60.0, on_y + 1.3, "met2", "met4")
     vc2_tab_y0 = on_y + 4.0
     lay.box(cell, "met4", 59.0, on_y + 0.3, 60.0, vc2_tab_y0 + 1.5)
 
@@ -275,50 +220,50 @@ def draw(kit_folder, labels=False):
     lay.box(cell, "met1", 54.0, off_bar.y0, off_bar.x1, off_bar.y1)
     lay.box(cell, "met1", 54.0, on_bar.y0, on_bar.x1, on_bar.y1)
     lay.box(cell, "met1", 54.0, off_bar.y0, 54.4, on_bar.y1 + 1.6)
-    stack(cell, 54.0, on_bar.y1 + 0.6, 55.9, on_bar.y1 + 1.6, "met1", "met3")
+    lay.via(cell, 54.0, on_bar.y1 + 0.6, 55.9, on_bar.y1 + 1.6, "met1", "met3")
     hgen = lay.box(cell, "met3", 53.9, on_bar.y1 + 0.6, 55.9, HEIGHT)
 
     # VC2: RC2, the column and CB2
     rc2 = lay.place(cell, kit["rc2"], 47.5, mim_y + 1.2)
     pad = rc2["r0"][0]
     lay.box(cell, "met1", vc2_column.x0, pad.y0 + 0.07, pad.x1, pad.y1 - 0.03)
-    stack(cell, vc2_column.x0, pad.y0 + 0.07, vc2_column.x1, pad.y1 - 0.03, "met1", "met2")
-    stack(cell, vc2_column.x0, vc2_tab_y0, vc2_column.x1, vc2_tab_y0 + 1.5, "met2", "met4")
+    lay.via(cell, vc2_column.x0, pad.y0 + 0.07, vc2_column.x1, pad.y1 - 0.03, "met1", "met2")
+    lay.via(cell, vc2_column.x0, vc2_tab_y0, vc2_column.x1, vc2_tab_y0 + 1.5, "met2", "met4")
     lay.box(cell, "met4", vc2_column.x0, vc2_tab_y0, cb2["top"][0].x0 + 0.6, vc2_tab_y0 + 1.5)
     pad = rc2["r1"][0]
-    stack(cell, pad.x0 - 0.35, pad.y0 + 0.07, pad.x1 + 1.3, pad.y1 - 0.03, "met1", "met3")
+    lay.via(cell, pad.x0 - 0.35, pad.y0 + 0.07, pad.x1 + 1.3, pad.y1 - 0.03, "met1", "met3")
     vcas = lay.box(cell, "met3", pad.x0 - 0.35, pad.y0 + 0.07, pad.x0 + 1.65, HEIGHT)
 
     # IB1: RG1's upper end, the port and the rail from the replica
     pad = rg1["r1"][0]
-    stack(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
+    lay.via(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
     ib1 = lay.box(cell, "met3", 1.8, pad.y0 + 0.05, 3.8, HEIGHT)
     lay.box(cell, "met2", 1.8, channel_y, ib1_x1, channel_y + 0.8)
-    stack(cell, 1.8, channel_y, 3.8, channel_y + 0.8, "met2", "met3")
+    lay.via(cell, 1.8, channel_y, 3.8, channel_y + 0.8, "met2", "met3")
 
     # VDD
     vdd = lay.box(cell, "met3", m2s_drain.x0, m2s_drain.y0, m2s_drain.x1, HEIGHT)
-    stack(cell, m2s_drain.x0, m2s_drain.y0, m2s_drain.x1, m2s_drain.y1, "met2", "met3")
+    lay.via(cell, m2s_drain.x0, m2s_drain.y0, m2s_drain.x1, m2s_drain.y1, "met2", "met3")
     rail_y0, rail_y1 = channel_y, channel_y + 2.0
     # the riser stays 1.5 um clear of the D1 port, which it crosses under
     riser_x0, riser_x1 = WIDTH - 5.3, WIDTH - 3.5
     lay.box(cell, "met4", m2s_drain.x0, rail_y0, riser_x1, rail_y1)
-    stack(cell, m2s_drain.x0, rail_y0, m2s_drain.x1, rail_y1, "met3", "met4")
+    lay.via(cell, m2s_drain.x0, rail_y0, m2s_drain.x1, rail_y1, "met3", "met4")
     right_side = ntap[3]
     lower_y0 = ring_y1 - 0.6
-    stack(cell, right_side.x0, lower_y0, right_side.x1, lower_y0 + 2.0, "met1", "met4")
+    lay.via(cell, right_side.x0, lower_y0, right_side.x1, lower_y0 + 2.0, "met1", "met4")
     lay.box(cell, "met4", right_side.x0, lower_y0, riser_x1, lower_y0 + 2.0)
     lay.box(cell, "met4", riser_x0, lower_y0, riser_x1, rail_y1)
     lay.box(cell, "met4", vdd_pad.x0, lower_y0, vdd_pad.x1, vdd_pad.y1)
-    stack(cell, 56.3, on_y + 1.3, 56.9, on_y + 2.0, "met1", "met3")
+    lay.via(cell, 56.3, on_y + 1.3, 56.9, on_y + 2.0, "met1", "met3")
     lay.box(cell, "met3", 56.3, on_y + 1.3, 57.3, rail_y1)
-    stack(cell, 56.3, rail_y0, 57.3, rail_y1, "met3", "met4")
+    lay.via(cell, 56.3, rail_y0, 57.3, rail_y1, "met3", "met4")
 
     # VSS: MIM bottom plates to the guard ring
     vss = []
     for x0 in (26.0, 70.0):
         vss.append(lay.box(cell, "met3", x0, mim_top, x0 + 5.0, HEIGHT))
-        stack(cell, x0, HEIGHT - 1.1, x0 + 5.0, HEIGHT - 0.5, "met1", "met3")
+        lay.via(cell, x0, HEIGHT - 1.1, x0 + 5.0, HEIGHT - 0.5, "met1", "met3")
 
     # LGEN drives nothing in this stage, the pin only passes it on
     lgen = lay.box(cell, "met3", 36.0, HEIGHT - 2.5, 38.0, HEIGHT)

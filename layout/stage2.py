@@ -1,4 +1,3 @@
-import math
 import sys
 
 import gdstk
@@ -27,17 +26,6 @@ def pad(cell, shape, left=0.25, right=0.25):
 
 def port_rect(cell, x0, y0, x1, y1):
     return drawing.box(cell, "met3", x0, y0, x1, y1)
-
-
-def stack(cell, x0, y0, x1, y1, bottom, top):
-    """A via stack on the box trimmed to whole 10 nm.
-
-    drawing.cut_row snaps every cut on its own, so a box of an odd number of 5 nm steps leaves
-    195 nm between some cuts (via2.2, via3.2). Trimming the top and right edges avoids it.
-    """
-    x1 = x0 + math.floor((x1 - x0) / 0.01 + 1e-6) * 0.01
-    y1 = y0 + math.floor((y1 - y0) / 0.01 + 1e-6) * 0.01
-    drawing.via(cell, x0, y0, x1, y1, bottom, top)
 
 
 def comb(cell, x0, x1, y0, y1, tooth=1.0, pitch=2.0):
@@ -80,8 +68,8 @@ def draw(kit_folder, labels=False):
     comb(cell, source.x0, source.x1, ring_bottom.y0, source.y1)
     source = mr3["source"][0]
     drawing.box(cell, "met2", source.x0, ring_bottom.y0, source.x1, source.y1)
-    stack(cell, m3["source"][0].x0, ring_bottom.y0, source.x1, ring_bottom.y1, "met1", "met2")
-    stack(cell, strip.x0, strip.y0, strip.x1, strip.y1, "met1", "met2")
+    drawing.via(cell, m3["source"][0].x0, ring_bottom.y0, source.x1, ring_bottom.y1, "met1", "met2")
+    drawing.via(cell, strip.x0, strip.y0, strip.x1, strip.y1, "met1", "met2")
 
     # G3 strap left of M3, joining both gate bars
     g3 = drawing.box(cell, "met1", STACK_X - 1.1, m3["gate"][1].y0, STACK_X - 0.5, m3["gate"][0].y1)
@@ -102,26 +90,26 @@ def draw(kit_folder, labels=False):
     drawing.box(cell, "met1", bar.x0, bar.y0, ib2.x1, bar.y1)
     drain = mr3c["drain"][0]
     drawing.box(cell, "met2", drain.x0, drain.y0, ib2.x1, drain.y1)
-    stack(cell, ib2.x0, drain.y0, ib2.x1, drain.y1, "met1", "met2")
+    drawing.via(cell, ib2.x0, drain.y0, ib2.x1, drain.y1, "met1", "met2")
 
     # COUPLING CAPACITOR
     # D1 on the top plate from the left edge, G3 on the bottom plate toward M3
     c2 = drawing.place(cell, kit["c2"], 4.6, 1.5)
     top = c2["top"][0]
     d1 = port_rect(cell, 0.0, top.cy - 1.25, 3.0, top.cy + 1.25)
-    stack(cell, 1.6, d1.y0, d1.x1, d1.y1, "met3", "met4")
+    drawing.via(cell, 1.6, d1.y0, d1.x1, d1.y1, "met3", "met4")
     drawing.box(cell, "met4", 1.6, d1.y0, top.x0 + 1.0, d1.y1)
     ports["D1"] = [d1]
     plate = c2["plate"][0]
     drawing.box(cell, "met3", plate.x1 - 0.5, STACK_Y + 2.0, g3.x1, STACK_Y + 4.0)
-    stack(cell, g3.x0, STACK_Y + 2.0, g3.x1, STACK_Y + 4.0, "met1", "met3")
+    drawing.via(cell, g3.x0, STACK_Y + 2.0, g3.x1, STACK_Y + 4.0, "met1", "met3")
 
     # GATE RESISTOR
     rg2 = drawing.place(cell, kit["rg2"], 37.06, g3.y0)
     low, high = rg2["r0"][0], rg2["r1"][0]
     drawing.box(cell, "met1", low.x0, low.y0, g3.x1, low.y1)
     high = pad(cell, high, 0.3, 0.3)
-    stack(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
+    drawing.via(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
     drawing.box(cell, "met2", high.x0, high.y0, ib2.x1, high.y1)
     drawing.box(cell, "met2", ib2.x0, drain.y0, ib2.x1, high.y1)
     ib2_port = port_rect(cell, high.cx - 1.0, HEIGHT - 2.0, high.cx + 1.0, HEIGHT)
@@ -137,14 +125,14 @@ def draw(kit_folder, labels=False):
     for shape in low:
         comb(cell, shape.x0 + 0.2, shape.x1 - 0.2, band.y0, shape.y0 + 0.5)
     for shape in low + high:
-        stack(cell, shape.x0, shape.y0, shape.x1, shape.y1, "met1", "met2")
+        drawing.via(cell, shape.x0, shape.y0, shape.x1, shape.y1, "met1", "met2")
     p2_band = drawing.box(cell, "met2", high[0].x0, high[0].y0, high[1].x1, high[1].y1)
 
     # D2 and P2 to the right edge
     d2 = low[1]
-    stack(cell, d2.x0, d2.y0, d2.x1, d2.y1, "met2", "met3")
+    drawing.via(cell, d2.x0, d2.y0, d2.x1, d2.y1, "met2", "met3")
     drawing.box(cell, "met3", d2.x0, d2.y0, WIDTH, d2.y0 + 2.04)
-    stack(cell, p2_band.x1 - 4.0, p2_band.y0, p2_band.x1, p2_band.y1, "met2", "met3")
+    drawing.via(cell, p2_band.x1 - 4.0, p2_band.y0, p2_band.x1, p2_band.y1, "met2", "met3")
     drawing.box(cell, "met3", p2_band.x1 - 4.0, p2_band.y0, WIDTH, p2_band.y0 + 2.04)
     ports["D2"] = [port_rect(cell, WIDTH - 3.0, d2.y0, WIDTH, d2.y0 + 2.04)]
     ports["P2"] = [port_rect(cell, WIDTH - 3.0, p2_band.y0, WIDTH, p2_band.y0 + 2.04)]
@@ -155,17 +143,17 @@ def draw(kit_folder, labels=False):
     c3 = drawing.place(cell, kit["c3"], 4.0 + extent.width, HEIGHT - 1.7, rotation=180)
     plate = c3["plate"][0]
     drawing.box(cell, "met3", ring_left.x0, plate.y0 + 4.0, plate.x0 + 0.5, plate.y1 - 4.0)
-    stack(cell, ring_left.x0, plate.y0 + 4.0, ring_left.x1, plate.y1 - 4.0, "met1", "met3")
+    drawing.via(cell, ring_left.x0, plate.y0 + 4.0, ring_left.x1, plate.y1 - 4.0, "met1", "met3")
 
     rc4 = drawing.place(cell, kit["rc4"], 60.0, 44.8)
     low = pad(cell, rc4["r0"][0])
-    stack(cell, low.x0, low.y0, low.x1, low.y1, "met1", "met4")
-    stack(cell, vc4.x0, vc4.y0, vc4.x1, vc4.y0 + 2.0, "met1", "met4")
+    drawing.via(cell, low.x0, low.y0, low.x1, low.y1, "met1", "met4")
+    drawing.via(cell, vc4.x0, vc4.y0, vc4.x1, vc4.y0 + 2.0, "met1", "met4")
     drawing.box(cell, "met4", vc4.x0, vc4.y0, vc4.x1, low.y1)
     drawing.box(cell, "met4", c3["top"][0].x1 - 2.0, low.y0, low.x1, low.y1)
 
     high = pad(cell, rc4["r1"][0])
-    stack(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
+    drawing.via(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
     vcas = port_rect(cell, high.cx - 1.0, HEIGHT - 2.0, high.cx + 1.0, HEIGHT)
     drawing.box(cell, "met3", vcas.x0, high.y0, vcas.x1, HEIGHT)
     ports["VCAS"] = [vcas]
@@ -174,7 +162,7 @@ def draw(kit_folder, labels=False):
     # VDD only passes the block: no device of the stage uses it
     ports["VDD"] = [port_rect(cell, 30.0, HEIGHT - 2.0, 34.0, HEIGHT)]
     vss = port_rect(cell, 44.0, HEIGHT - 2.0, 48.0, HEIGHT)
-    stack(cell, vss.x0, ring_top.y0, vss.x1, ring_top.y1, "met1", "met3")
+    drawing.via(cell, vss.x0, ring_top.y0, vss.x1, ring_top.y1, "met1", "met3")
     ports["VSS"] = [vss]
 
     if labels:
