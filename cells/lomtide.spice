@@ -18,8 +18,8 @@ XCIND RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCINE RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LOW-GAIN ATTENUATOR
-* series 180 ohm and shunt 65 ohm cut the gate swing by 11 dB and keep Zin near 50 ohm
-XRSER A B VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
+* series 200 ohm and shunt 65 ohm cut the gate swing by about 11 dB on the extracted core and keep Zin near 50 ohm
+XRSER A B VSS sky130_fd_pr__res_high_po w=5.73 l=2.35
 XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=1
 * 60 um: 13 ohm on in low gain, in series with RSH; 43 fF off in high gain
 XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
