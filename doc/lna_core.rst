@@ -1,0 +1,75 @@
+Layout of lna_core
+==================
+
+.. image:: lna_core.png
+   :width: 600
+
+lna_core is drawn by ``layout/lna_core.py`` with gdstk into ``build/gds/lna_core.gds`` (``make layout``).
+It is 200 x 150.4 um. The MOS devices are drawn by ``layout/draw.py``; the res_high_po resistors and the
+cap_mim_m3_1 capacitors come from Magic's own sky130 device generator, which the script runs in batch and
+reads back. Every wire is placed by the block scripts. There is no router.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - script
+     - place (um)
+     - size (um)
+   * - lna_stage1
+     - layout/stage1.py
+     - (0, 0)
+     - 90.0 x 54.5
+   * - lna_stage2
+     - layout/stage2.py
+     - (100, 0)
+     - 63.0 x 58.0
+   * - lna_bias
+     - layout/bias.py
+     - (0, 84)
+     - 200.0 x 66.4
+
+Each block brings its ports to its edge on metal 3. The channel between the stages and the bias block
+carries one metal-4 track a net, and metal-3 risers drop onto it from both sides. A net whose riser on
+the stage side shares x with another net's riser on the bias side runs on the lower track (VSS under
+VDD, VDD under IB1, VBB and VCAS). D1 crosses from stage 1 to stage 2 on metal 3. Every port of
+lna_core carries a label on metal in the top cell.
+
+Stage 1
+-------
+
+- M1 is 96 fingers of 5 / 0.15 um. Every finger runs into a poly bar at its top and bottom, and each
+  bar carries 129 poly contacts up to a metal-1 bar. Both bars reach G1 on 2.5 um metal-2 buses.
+  Floating poly dummies stand at both ends of the array.
+- M1 and its replica MR share PW1, an isolated p-well over deep n-well. The n-well ring (1.55 um, 0.45
+  um outside the deep n-well) carries an n-tap ring on VDD. Inside, a p-tap ring on PW1 lies 0.9 um from
+  M1's and MR's diffusion, under the 1.1 um within which Magic joins the derived p-well. MR sits at M1's
+  right end, 0.7 um of diffusion gap away. The drawn well is 441 um2 with 116.9 um of edge.
+- S1 leaves on a metal-3 plate the width of M1. S2 joins M1's drains to the sources of M2 and M2S on
+  one metal-3 plate.
+- M2S is 24 fingers of 20 um, so the extraction holds fewer devices.
+- A p+ guard ring on VSS surrounds the stage, with tap strips wherever the 15 um latch-up reach asks.
+
+Stage 2 and the bias block
+--------------------------
+
+- M3 and M4 (32 fingers of 5 um each) are stacked with a short metal-2 S4, the replica and its cascode
+  beside M3. RL2 is two 5.73 x 2.24 um strips in parallel.
+- The bias legs sit side by side in one row and one orientation, in one n-well with an n-tap ring on
+  VDD, each with its source resistor standing above it. The L = 1 um legs use 1 to 8 fingers of 19 to
+  25.6 um. Long resistors are drawn as series strips whose lengths add up to the schematic's.
+
+Checks
+------
+
+``signoff run signoff/lomtide_core.toml`` runs the kit's KLayout DRC deck and Magic's full rules,
+extracts the core with Magic (capacitance only) and matches it in netgen against
+``cells/lna_core.spice``. The extraction holds 289 MOS devices. ``python3 -m layout.measure`` reads the
+built GDS and prints M1's gate resistance and PW1's well, which the top level carries; the layout tests
+fail when the two disagree or when an M1 finger lacks a contacted poly bar at either end. The planted
+layout fault narrows the n-well ring around PW1 to 1.2 um, which DRC catches (nwell.6).
+
+Not checked: antenna and density rules, which signoff does not run on this cell.

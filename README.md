@@ -6,76 +6,92 @@ an isolated p-well (PW1) over deep n-well, with its body tied through res_high_p
 bias, so the well floats at RF. A current-mirror bias with switched legs sets two modes from the static
 pin LOGAIN: high gain and low noise (HG), and low gain at about half the current (LG), where a switched
 resistive attenuator ahead of M1 and a steering device at M1's cascode take the gain out while the
-input stays matched.
+input stays matched. The core (both stages and the bias) is drawn, and every row is judged on its
+extracted netlist.
 
 ```
  VDD ─────────────────┬───────────────────────┬──────────────────┐
                   Ld1 ∥ RD1                  Ld2                  │
                       │                       RL2                 │
- RFIN ─CIN─[atten]─C1─LG─G1─[M1/M2]─D1─C2─[M3/M4]─D2─[M5 follower]─C4─ RFOUT
+ RFIN ─CIN─[atten]─C1─LG─Rg─G1─[M1/M2]─D1─C2─[M3/M4]─D2─[M5 follower]─RO─C4─ RFOUT
                             │    │                                 │
                   PW1─RB─VBB   S1─LS─VSS                        M6 sink
                             │                                      │
-            IREF, LOGAIN ─ lna_bias ─ IB1, VCAS, IB2 ─────── IB3 ───┘
+            IREF, LOGAIN ─ lna_bias ─ IB1, VCAS, VBB, IB2 ─── IB3 ──┘
 ```
+
+Rg is M1's gate resistance, which neither the MOS model nor the extraction holds, carried as poly at
+the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads;
-no layout is extracted yet). They come from one `signoff run signoff/lomtide.toml` in `.ci/run` on a
-clean clone of commit 2f6636b, at the four locked corners (tt: 1.8 V, 27 C; ss_hot: ss, 1.62 V, 85 C,
-passives high; ss_cold: ss, 1.62 V, -40 C, passives high; ff_cold: ff, 1.98 V, -40 C, passives low) and
-30 fixed-seed mismatch samples at tt. Rows below the stretch rows are the project's own, for rules of
-the plan. The verdict was SIGNOFF OPEN: the two model rows are not measured because the Verilog-A model
-is not built yet, and they stand in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 2119e40 (`signoff run` on each
+configuration in signoff/). lna_core is simulated from its Magic extraction (289 MOS devices and
+2393 fF of wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate
+and PW1 well estimates, and the wire loads of the routes outside the core) are schematic. signoff
+prints every row as "met on the schematic" because part of the circuit is schematic. The corners are
+the five locked ones: tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high),
+ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives low). Mismatch rows
+run 30 fixed-seed samples at tt. The verdict was SIGNOFF OPEN on signoff/lomtide.toml: the two model
+rows are not measured because the Verilog-A model is not built yet, and they stand in signoff/pending.
+signoff/lomtide_core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, its row and its fault).
 
 | row | limit | tt | worst | where | unit |
 |---|---|---|---|---|---|
-| hg_s21 | at least 13 | 24.1 | 24.1 | tt | dB |
-| hg_nf | at most 4 | 2.47 | 3.30 | ss_hot | dB |
-| hg_s11 | at most -10 | -14.2 | -12.9 | ss_hot | dB |
-| hg_k | at least 1 | 677 | 548 | ff_cold |  |
-| hg_delta | at most 1 | 0.933 | 0.951 | ff_cold |  |
-| hg_idd | at most 16 | 12.6 | 12.6 | tt | mA |
-| lg_s11 | at most -10 | -15.1 | -13.0 | ss_hot | dB |
-| lg_k | at least 1 | 2.15e+05 | 1.49e+05 | ff_cold |  |
-| lg_delta | at most 1 | 0.751 | 0.823 | ff_cold |  |
-| lg_idd | at most 7 | 6.21 | 6.21 | tt | mA |
+| hg_s21 | at least 13 | 23.9 | 17.9 | ff_hot | dB |
+| hg_nf | at most 4 | 2.70 | 3.79 | ff_hot | dB |
+| hg_s11 | at most -10 | -13.3 | -12.6 | ss_cold | dB |
+| hg_k | at least 1 | 1440 | 1140 | ff_cold |  |
+| hg_delta | at most 1 | 0.877 | 0.913 | ff_cold |  |
+| hg_idd | at most 16 | 12.7 | 12.7 | tt | mA |
+| lg_s11 | at most -10 | -13.7 | -11.8 | ss_hot | dB |
+| lg_k | at least 1 | 4.58e+05 | 1.87e+05 | ff_cold |  |
+| lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  |
+| lg_idd | at most 7 | 6.29 | 6.29 | tt | mA |
 | lg_iip3 | at least -6 | - | - | not built yet | dBm |
 | model_s21 | at most 0.5 | - | - | not built yet | dB |
-| func_tt | at least 13 | 24.1 | 24.1 | tt | dB |
-| func | at least 13 | 24.1 | 24.1 | tt | dB |
-| hg_startup | at most 5 | 1.12 | 1.69 | ss_cold | us |
-| lg_startup | at most 5 | 1.39 | 1.65 | ss_cold | us |
-| hg_s21_mc | at least 13 | - | 23.0 | tt sample 20 | dB |
-| hg_nf_mc | at most 4 | - | 2.56 | tt sample 20 | dB |
-| hg_s11_mc | at most -10 | - | -13.6 | tt sample 8 | dB |
-| lg_s11_mc | at most -10 | - | -15.0 | tt sample 14 | dB |
-| hg_idd_mc | at most 16 | - | 13.3 | tt sample 8 | mA |
-| lg_idd_mc | at most 7 | - | 6.64 | tt sample 8 | mA |
-| hg_nf_typ (stretch) | at most 3.2 | 2.47 | 2.47 | tt | dB |
-| hg_ripple (stretch) | at most 1 | 0.161 | 0.179 | ss_cold | dB |
-| body_bias | at most 0.3 | 0.207 | 0.236 | ss_hot | V |
-| rfin_dc_hg | at most 10 | 0.00123 | 0.00279 | ff_cold | nA |
-| rfin_dc_lg | at most 10 | 0.00123 | 0.00123 | tt | nA |
-| lg_gate_cut | at least 10 | 11.1 | 11.1 | tt | dB |
-| mode_step_to_lg | at most 1 | 0.57 | 0.666 | ss_cold | us |
-| mode_step_to_hg | at most 1 | 0.553 | 0.662 | ss_hot | us |
+| func_tt | at least 13 | 23.5 | 23.5 | tt | dB |
+| func | at least 13 | 23.5 | 17.6 | ff_hot | dB |
+| hg_startup | at most 5 | 1.17 | 1.62 | ss_cold | us |
+| lg_startup | at most 5 | 1.45 | 1.72 | ss_cold | us |
+| hg_s21_mc | at least 13 | - | 23.1 | tt sample 18 | dB |
+| hg_nf_mc | at most 4 | - | 2.73 | tt sample 16 | dB |
+| hg_s11_mc | at most -10 | - | -13.1 | tt sample 27 | dB |
+| lg_s11_mc | at most -10 | - | -13.6 | tt sample 14 | dB |
+| hg_idd_mc | at most 16 | - | 13.4 | tt sample 28 | mA |
+| lg_idd_mc | at most 7 | - | 6.72 | tt sample 28 | mA |
+| hg_nf_typ (stretch) | at most 3.2 | 2.70 | 2.70 | tt | dB |
+| hg_ripple (stretch) | at most 1 | 0.336 | 0.390 | ss_cold | dB |
+| hg_s22 | at most -10 | -16.7 | -12.1 | ff_cold | dB |
+| lg_s22 | at most -10 | -17.5 | -14.6 | ss_hot | dB |
+| body_bias | at most 0.3 | 0.212 | 0.241 | ss_hot | V |
+| rfin_dc_hg | at most 10 | 0.075 | 0.434 | ss_hot | nA |
+| rfin_dc_lg | at most 10 | 0.075 | 0.434 | ss_hot | nA |
+| lg_gate_cut | at least 10 | 11.3 | 10.8 | ff_hot | dB |
+| mode_step_to_lg | at most 1 | 0.606 | 0.704 | ss_cold | us |
+| mode_step_to_hg | at most 1 | 0.558 | 0.671 | ss_hot | us |
+| core_hg_idd (lna_core alone) | at most 11 | 8.49 | 10.03 | ff_cold | mA |
+
+Rows from hg_s22 down are the project's own, for rules of the plan. core_hg_idd runs in
+signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 30083 um2 (200 x 150.4 um).
 
 Other figures of the same run, with no limit of their own:
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| HG S21 at 2.45 GHz (dB) | 24.2 | 24.4 | 28.0 | 25.4 |
-| HG transient gain, -40 dBm tone (dB) | 24.1 | 24.2 | 27.8 | 25.3 |
-| LG S21 at 2.45 GHz (dB) | -8.4 | -9.6 | -4.0 | -4.4 |
-| LG transient gain, -40 dBm (dB) | -8.4 | -9.5 | -4.0 | -4.4 |
-| LG gain drop from -40 to -12 dBm (dB) | 0.03 | 0.01 | 0.19 | 0.33 |
-| HG supply current (mA) | 12.6 | 12.3 | 12.6 | 13.7 |
-| LG supply current (mA) | 6.21 | 6.01 | 6.09 | 6.78 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| HG S21 at 2.45 GHz (dB) | 24.1 | 23.7 | 27.6 | 26.1 | 18.0 |
+| HG transient gain, -40 dBm tone (dB) | 23.5 | 23.1 | 26.8 | 25.5 | 17.6 |
+| LG S21 at 2.45 GHz (dB) | -10.9 | -13.6 | -6.52 | -3.45 | -14.6 |
+| LG transient gain, -40 dBm (dB) | -10.9 | -13.6 | -6.59 | -3.47 | -14.6 |
+| LG gain at -40 dBm less LG gain at -12 dBm (dB) | -0.12 | -0.16 | -0.17 | 0.38 | 0.01 |
+| HG NF, highest over 2.4 to 2.5 GHz (dB) | 2.74 | 3.70 | 1.94 | 1.69 | 3.85 |
+| HG supply current (mA) | 12.7 | 12.3 | 12.5 | 14.0 | 12.7 |
+| LG supply current (mA) | 6.29 | 6.01 | 6.06 | 6.91 | 6.56 |
+| PW1 in HG (V) | 0.203 | 0.232 | 0.216 | 0.172 | 0.181 |
 
 The LG compression figures are transistor transients, not the specification's IIP3, which is judged
-on the model.
+on the model. A negative drop is a small gain expansion. The crossings (the passives turned against
+the transistors, and a cold start with LOGAIN open) are in doc/crossings.rst.
 
 ## Pins
 
@@ -92,61 +108,80 @@ on the model.
 
 | cell | file | contents |
 |---|---|---|
-| lomtide | cells/lomtide.spice | top level: input DC block, low-gain attenuator, C1, the four coils, core, buffer, estimated wire loads |
-| lna_core | cells/lna_core.spice | the core to be drawn: input stage, interstage and bias |
+| lomtide | cells/lomtide.spice | top level: CIN, the low-gain attenuator, C1, the four coils, Rg, lna_core, lna_buffer, MIM plate and PW1 well estimates, wire loads of the routes outside the core |
+| lna_core | cells/lna_core.spice | the drawn core: input stage, interstage and bias |
 | lna_stage1 | cells/lna_stage1.spice | M1 in PW1 with its body resistor, cascode M2, replica with its own cascode, RG1, RD1, low-gain steering |
 | lna_stage2 | cells/lna_stage2.spice | C2, M3 with its cascoded replica and RG2, cascode M4, shunt-peak resistor RL2 |
 | lna_bias | cells/lna_bias.spice | reference mirror, switched legs, VCAS, the body bias VBB, mode inverters and pull-down |
-| lna_buffer | cells/lna_buffer.spice | follower M5, sink M6 with its switched leg, output coupling C4 |
+| lna_buffer | cells/lna_buffer.spice | follower M5, sink M6 with its switched leg, output resistor RO, output coupling C4 |
 | coil | cells/coil.spice | lumped coil with Q = 12 at 2.45 GHz and aluminium's temperature coefficient |
 
-Design notes are in doc/: the review table (design_review.rst) and the failures met on the way
-(failures.rst).
+The layout of lna_core is drawn by layout/lna_core.py, which joins layout/stage1.py, layout/stage2.py
+and layout/bias.py; layout/draw.py holds the shapes and the MOS drawing. doc/lna_core.rst describes it,
+and doc/lna_core.png shows it (made by layout/render.py with KLayout's Python module).
+
+![lna_core](doc/lna_core.png)
+
+Design notes are in doc/: the review table (design_review.rst), the failures met on the way
+(failures.rst), the layout (lna_core.rst) and the crossings (crossings.rst).
 
 ## Use
 
-Two commands, from the repository root:
+From the repository root:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the gm/ID tables, runs `signoff run` on every configuration in signoff/, prints the results table |
-| `make test` | runs the measurement code's tests (pytest), then the same sign-off |
+| `make layout` | draws lna_core into build/gds/lna_core.gds and prints the gate resistance and PW1 well that the top level carries |
+| `make signoff` | builds the gm/ID tables and the layout, runs `signoff run` on every configuration in signoff/, prints the results tables |
+| `make test` | builds the layout, runs the measurement and layout tests (pytest), then the same sign-off |
+| `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner on the extracted core, while designing |
+| `make crossings` | sparam, noise, startup, bias_op and a start-up with LOGAIN open at the four crossings, outside CI; logs in build/crossings |
 
-`make test` is the test command that CI runs (`.ci/run`). While designing, `make sim BENCH=noise CORNER=ss_hot`
-runs one bench at one corner.
-
-The project needs `signoff`, the sign-off command installed on the machines (it is not part of this
-repository), together with ngspice 45 and the sky130A kit under `$PDK_ROOT`. Only a last line of
+`make test` is the test command that CI runs (`.ci/run`). The project needs `signoff`, the sign-off
+command installed on the machines (it is not part of this repository), with ngspice 45, Magic, netgen
+and KLayout's Python module, and the sky130A kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. The Python measurement code needs numpy, scipy and scikit-rf, which
-.ci/run installs.
+signoff/pending, which CI prints. The Python code needs numpy, scipy, scikit-rf and gdstk, which .ci/run
+installs.
 
 ## Verification
 
 The locked rows and corners are in signoff/lomtide.limits.toml. signoff/lomtide.toml adds the benches,
-the planted fault and rows of our own for the plan's rules (PW1's forward bias, DC into RFIN, the
-low-gain gate-swing cut, the mode-step settle time).
+the layout key of lna_core, the planted buffer fault and rows of our own for the plan's rules.
+signoff/lomtide_core.toml (kind analog) checks the drawn core alone: DRC in the kit's KLayout deck and
+Magic, LVS in netgen, the extraction, the core's own HG supply current at tt, ss_hot and ff_cold, and
+the planted layout fault.
 
 | bench | deck | figures |
 |---|---|---|
 | sparam | benches/sparam.sp | S21, S11, S22, K and delta in both modes, 0.1 to 10 GHz |
 | noise | benches/noise.sp | NF at 2.45 GHz from .noise, source and load noiseless |
-| startup | benches/startup.sp | supply current, settle time, body voltage and forward bias, mode-step settle, DC into RFIN |
-| tran | benches/tran.sp | transient gain of a -40 dBm tone in HG, LG gain at -40 and -12 dBm, LG gate-swing cut |
-| bias_op | benches/bias_op.sp | the bias block alone: output currents, VCAS, VBB, mode levels, open-pin level; no row reads it, so `signoff run` skips it and `make sim BENCH=bias_op` runs it |
+| startup | benches/startup.sp | supply current and settle time after a cold ramp, mode-step settle times, body voltage and forward bias, DC into RFIN; 12.5 us a mode |
+| tran | benches/tran.sp | transient gain of a -40 dBm tone in HG, LG gain at -40 and -12 dBm, LG gate-swing cut; steps of 50 ps at most |
+| core_idd | benches/core_idd.sp | lna_core alone with bench-side coils and loads: HG supply current |
+| bias_op | benches/bias_op.sp | the bias block alone: output currents, VCAS, VBB, mode levels, open-pin level; no row reads it, so `signoff run` skips it |
+| startup_open | benches/startup_open.sp | cold start with LOGAIN open; run by `make crossings` only |
+
+| fault | patch | caught by |
+|---|---|---|
+| buffer sink ratio | tests/faults/buffer_sink_ratio.patch | hg_idd |
+| n-well ring around PW1 narrowed to 1.2 um | tests/faults/pw1_ring_narrow.patch | drc (nwell.6) |
 
 ## CI time
 
-The CI run of commit 2f6636b took 1 min 49 s of wall time on 8 cores (10 min 21 s of CPU). The times
-below are the wall time of each ngspice run with its measurement, read from the run folders' file
-times while eight runs shared the cores; a lone tran run takes about 21 s.
+The CI run of commit 2119e40 took 10 min 43 s of wall time on 8 cores (67 min of CPU). The times below
+are the wall time of each ngspice run with its measurement, read from the run folders' file times while
+eight runs shared the cores.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 4 corners + 30 samples | 0.8 | 29 |
-| noise | 4 corners + 30 samples | 0.6 | 22 |
-| startup | 4 corners + 30 samples | 10 | 335 |
-| tran | 4 corners | 51 | 202 |
-| faults (startup at tt for hg_idd) | 1 | 10 | 10 |
+| sparam | 5 corners + 30 samples | 3.8 | 133 |
+| noise | 5 corners + 30 samples | 1.6 | 55 |
+| startup | 5 corners + 30 samples | 57 | 1994 |
+| tran | 5 corners | 338 | 1690 |
+| core_idd | 3 corners | 10 | 31 |
+| buffer fault (startup at tt for hg_idd) | 1 | 58 | 58 |
+| layout fault (DRC of the patched core) | 1 | 18 | 18 |
 
-pytest takes 3 s and the gm/ID tables about 10 s.
+DRC, LVS and the extraction of lna_core take 14, 7 and 6 s. pytest takes 4 s, the layout 3 s and the
+gm/ID tables about 10 s.
