@@ -38,17 +38,6 @@ TRACK_WIDTH = 1.0
 
 # SMALL DEVICES
 
-class Small:
-    """A one-finger MOS without straps: met1 stripes left and right, a met1 pad on the gate above."""
-
-    def __init__(self, cell, terminals):
-        self.cell = cell
-        self.terminals = terminals
-
-    def terminal_shapes(self):
-        return self.terminals
-
-
 def small_mos(name, kind, width, length):
     # draw.mos needs room for a metal-2 strap on each side, which 0.42 um fingers lack
     cell = gdstk.Cell(f"lna_bias_{name}")
@@ -80,7 +69,7 @@ def small_mos(name, kind, width, length):
         drawing.box(cell, "li", x - drawing.LICON / 2, 0.0, x + drawing.LICON / 2, width)
         drawing.cuts(cell, "mcon", x - drawing.LICON / 2, 0.06, x + drawing.LICON / 2, width - 0.06, 0.17, 0.19)
         stripes.append(drawing.box(cell, "met1", x - 0.13, 0.0, x + 0.13, width))
-    return Small(cell, {"left": [stripes[0]], "right": [stripes[1]], "gate": [gate], "diff": [diff]})
+    return drawing.Device(cell, {"left": [stripes[0]], "right": [stripes[1]], "gate": [gate], "diff": [diff]})
 
 
 # WIRING HELPERS

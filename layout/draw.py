@@ -201,12 +201,24 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
     return box(cell, "met1", x0, y0, x1, y1)
 
 
-class Mos:
-    """A multi-finger MOS cell with its terminal shapes, in the cell's own coordinates.
+class Device:
+    """A device cell with its terminal shapes, in the cell's own coordinates."""
 
-    source, drain: metal-2 straps over the diffusion; gate: metal-1 bars at the ends of the fingers
-    (both ends unless ends=1); fingers: the gate poly boxes; outline: diffusion and implant extent.
-    """
+    def __init__(self, cell, terminals):
+        self.cell = cell
+        self.terminals = terminals
+
+    def terminal_shapes(self):
+        return self.terminals
+
+
+class Mos(Device):
+    """A multi-finger MOS: source and drain are metal-2 straps over the diffusion, gate the metal-1 bars
+    at the ends of the fingers, fingers the gate poly boxes."""
+
+    def terminal_shapes(self):
+        return {"source": self.source, "drain": self.drain, "gate": self.gate, "stripes": self.stripes,
+                "fingers": self.fingers, "diff": [self.diff]}
 
 
 def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, pitch_extra=0.0):
@@ -281,8 +293,7 @@ def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, 
         for x in (diff.x0 - POLY_DIFF - 0.02 - length, diff.x1 + POLY_DIFF + 0.02):
             box(cell, "poly", x, fingers_drawn[0].y0, x + length, fingers_drawn[0].y1)
 
-    result = Mos()
-    result.cell = cell
+    result = Mos(cell, {})
     result.fingers = fingers_drawn
     result.gate = gate_bars
     result.gate_contacts = gate_contacts
@@ -317,32 +328,13 @@ def turned(shape, x, y, rotation):
 
 
 def place(block, device, x, y, rotation=0):
-    """Reference device (a Mos or a KitDevice) in block at x y; returns its terminals there."""
+    """Reference device (a Mos or a kit Device) in block at x y; returns its terminals there."""
     reference = gdstk.Reference(device.cell, (snap(x), snap(y)), rotation=rotation * 3.141592653589793 / 180)
     block.add(reference)
     terminals = {}
     for name, shapes in device.terminal_shapes().items():
         terminals[name] = [turned(shape, x, y, rotation) for shape in shapes]
     return Placed(reference, terminals)
-
-
-def _mos_terminals(self):
-    return {"source": self.source, "drain": self.drain, "gate": self.gate, "stripes": self.stripes,
-            "fingers": self.fingers, "diff": [self.diff]}
-
-
-Mos.terminal_shapes = _mos_terminals
-
-
-class KitDevice:
-    """A resistor or MIM capacitor from Magic's sky130 device generator."""
-
-    def __init__(self, cell, terminals):
-        self.cell = cell
-        self.terminals = terminals
-
-    def terminal_shapes(self):
-        return self.terminals
 
 
 GENERATORS = {
@@ -414,7 +406,7 @@ def kit_devices(requests, folder):
         everything = [shape for group in shapes.values() for shape in group]
         terminals["extent"] = [Rect("", min(s.x0 for s in everything), min(s.y0 for s in everything),
                                     max(s.x1 for s in everything), max(s.y1 for s in everything))]
-        devices[key] = KitDevice(wrapped, terminals)
+        devices[key] = Device(wrapped, terminals)
     return devices
 
 
