@@ -4,8 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 BENCH ?= sparam
 CROSSINGS := ss_cold_plow ss_hot_plow ff_cold_phigh ff_hot_phigh
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all tables layout signoff test pytest sim crossings clean
+.PHONY: all tables layout picture signoff test pytest sim crossings clean
 
 all: signoff
 
@@ -15,6 +16,10 @@ tables:
 layout:
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.measure build/gds/lna_core.gds
+
+# the layout picture of the docs, from KLayout's Python module
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/lna_core.gds doc/lna_core.png
 
 # every configuration, whole, then the results table
 signoff: tables layout

@@ -82,3 +82,35 @@ def test_noise_transient_op_fallback(noise_run):
     shutil.copy(CASES / "transient_op_fallback.log", noise_run / "run.log")
     result = post("noise", noise_run)
     assert result.returncode != 0 and "transient operating-point" in result.stderr
+
+
+@pytest.fixture
+def open_start_run(tmp_path):
+    """12 mA reached with a 0.3 us time constant after a 1 us ramp, the pin held at 20 mV."""
+    shutil.copy(CASES / "clean_noise.log", tmp_path / "run.log")
+    time = np.linspace(0.0, 6.5e-6, 6501)
+    current = np.where(time < 1e-6, 0.0, 12e-3 * (1 - np.exp(-(time - 1e-6) / 0.3e-6)))
+    rows = [f"{t:.6e} {i:.6e} {t:.6e} 0.02" for t, i in zip(time, current)]
+    (tmp_path / "startup_open.txt").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_open_start_figures(open_start_run):
+    result = post("startup_open", open_start_run)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["open_idd_ma"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["open_settle_us"] == pytest.approx(1.0 + 0.3 * np.log(50), abs=0.01)
+    assert figures["open_pin_v"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_open_start_missing_file(open_start_run):
+    (open_start_run / "startup_open.txt").unlink()
+    result = post("startup_open", open_start_run)
+    assert result.returncode != 0 and result.stderr
+
+
+def test_open_start_transient_op_fallback(open_start_run):
+    shutil.copy(CASES / "transient_op_fallback.log", open_start_run / "run.log")
+    result = post("startup_open", open_start_run)
+    assert result.returncode != 0 and "transient operating-point" in result.stderr

@@ -118,7 +118,7 @@ the transistors, and a cold start with LOGAIN open) are in doc/crossings.rst.
 
 The layout of lna_core is drawn by layout/lna_core.py, which joins layout/stage1.py, layout/stage2.py
 and layout/bias.py; layout/draw.py holds the shapes and the MOS drawing. doc/lna_core.rst describes it,
-and doc/lna_core.png shows it (made by layout/render.py with KLayout's Python module).
+and doc/lna_core.png shows it (`make picture`).
 
 ![lna_core](doc/lna_core.png)
 
@@ -135,6 +135,7 @@ From the repository root:
 | `make signoff` | builds the gm/ID tables and the layout, runs `signoff run` on every configuration in signoff/, prints the results tables |
 | `make test` | builds the layout, runs the measurement and layout tests (pytest), then the same sign-off |
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner on the extracted core, while designing |
+| `make picture` | renders doc/lna_core.png from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | sparam, noise, startup, bias_op and a start-up with LOGAIN open at the four crossings, outside CI; logs in build/crossings |
 
 `make test` is the test command that CI runs (`.ci/run`). The project needs `signoff`, the sign-off
