@@ -36,44 +36,59 @@ run 30 fixed-seed samples at tt. The verdict was SIGNOFF OPEN on signoff/lomtide
 rows are not measured because the Verilog-A model is not built yet, and they stand in signoff/pending.
 signoff/lomtide_core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, its row and its fault).
 
-| row | limit | tt | worst | where | unit |
-|---|---|---|---|---|---|
-| hg_s21 | at least 13 | 23.9 | 17.9 | ff_hot | dB |
-| hg_nf | at most 4 | 2.70 | 3.79 | ff_hot | dB |
-| hg_s11 | at most -10 | -13.3 | -12.6 | ss_cold | dB |
-| hg_k | at least 1 | 1440 | 1140 | ff_cold |  |
-| hg_delta | at most 1 | 0.877 | 0.913 | ff_cold |  |
-| hg_idd | at most 16 | 12.7 | 12.7 | tt | mA |
-| lg_s11 | at most -10 | -13.7 | -11.8 | ss_hot | dB |
-| lg_k | at least 1 | 4.58e+05 | 1.87e+05 | ff_cold |  |
-| lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  |
-| lg_idd | at most 7 | 6.29 | 6.29 | tt | mA |
-| lg_iip3 | at least -6 | - | - | not built yet | dBm |
-| model_s21 | at most 0.5 | - | - | not built yet | dB |
-| func_tt | at least 13 | 23.5 | 23.5 | tt | dB |
-| func | at least 13 | 23.5 | 17.6 | ff_hot | dB |
-| hg_startup | at most 5 | 1.17 | 1.62 | ss_cold | us |
-| lg_startup | at most 5 | 1.45 | 1.72 | ss_cold | us |
-| hg_s21_mc | at least 13 | - | 23.1 | tt sample 18 | dB |
-| hg_nf_mc | at most 4 | - | 2.73 | tt sample 16 | dB |
-| hg_s11_mc | at most -10 | - | -13.1 | tt sample 27 | dB |
-| lg_s11_mc | at most -10 | - | -13.6 | tt sample 14 | dB |
-| hg_idd_mc | at most 16 | - | 13.4 | tt sample 28 | mA |
-| lg_idd_mc | at most 7 | - | 6.72 | tt sample 28 | mA |
-| hg_nf_typ (stretch) | at most 3.2 | 2.70 | 2.70 | tt | dB |
-| hg_ripple (stretch) | at most 1 | 0.336 | 0.390 | ss_cold | dB |
-| hg_s22 | at most -10 | -16.7 | -12.1 | ff_cold | dB |
-| lg_s22 | at most -10 | -17.5 | -14.6 | ss_hot | dB |
-| body_bias | at most 0.3 | 0.212 | 0.241 | ss_hot | V |
-| rfin_dc_hg | at most 10 | 0.075 | 0.434 | ss_hot | nA |
-| rfin_dc_lg | at most 10 | 0.075 | 0.434 | ss_hot | nA |
-| lg_gate_cut | at least 10 | 11.3 | 10.8 | ff_hot | dB |
-| mode_step_to_lg | at most 1 | 0.606 | 0.704 | ss_cold | us |
-| mode_step_to_hg | at most 1 | 0.558 | 0.671 | ss_hot | us |
-| core_hg_idd (lna_core alone) | at most 11 | 8.49 | 10.03 | ff_cold | mA |
+| row | limit | tt | worst | where | unit | from |
+|---|---|---|---|---|---|---|
+| hg_s21 | at least 13 | 23.9 | 17.9 | ff_hot | dB | extracted core |
+| hg_nf | at most 4 | 2.70 | 3.79 | ff_hot | dB | extracted core |
+| hg_s11 | at most -10 | -13.3 | -12.6 | ss_cold | dB | extracted core |
+| hg_k | at least 1 | 1440 | 1140 | ff_cold |  | extracted core |
+| hg_delta | at most 1 | 0.877 | 0.913 | ff_cold |  | extracted core |
+| hg_idd | at most 16 | 12.7 | 12.7 | tt | mA | extracted core |
+| lg_s11 | at most -10 | -13.7 | -11.8 | ss_hot | dB | extracted core |
+| lg_k | at least 1 | 4.58e+05 | 1.87e+05 | ff_cold |  | extracted core |
+| lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  | extracted core |
+| lg_idd | at most 7 | 6.29 | 6.29 | tt | mA | extracted core |
+| lg_iip3 | at least -6 | - | - | not built yet | dBm | model (not built) |
+| model_s21 | at most 0.5 | - | - | not built yet | dB | model (not built) |
+| func_tt | at least 13 | 23.5 | 23.5 | tt | dB | extracted core |
+| func | at least 13 | 23.5 | 17.6 | ff_hot | dB | extracted core |
+| hg_startup | at most 5 | 1.17 | 1.62 | ss_cold | us | extracted core |
+| lg_startup | at most 5 | 1.45 | 1.72 | ss_cold | us | extracted core |
+| hg_s21_mc | at least 13 | - | 23.1 | tt sample 18 | dB | extracted core |
+| hg_nf_mc | at most 4 | - | 2.73 | tt sample 16 | dB | extracted core |
+| hg_s11_mc | at most -10 | - | -13.1 | tt sample 27 | dB | extracted core |
+| lg_s11_mc | at most -10 | - | -13.6 | tt sample 14 | dB | extracted core |
+| hg_idd_mc | at most 16 | - | 13.4 | tt sample 28 | mA | extracted core |
+| lg_idd_mc | at most 7 | - | 6.72 | tt sample 28 | mA | extracted core |
+| hg_nf_typ (stretch) | at most 3.2 | 2.70 | 2.70 | tt | dB | extracted core |
+| hg_ripple (stretch) | at most 1 | 0.336 | 0.390 | ss_cold | dB | extracted core |
+| hg_s22 | at most -10 | -16.7 | -12.1 | ff_cold | dB | extracted core |
+| lg_s22 | at most -10 | -17.5 | -14.6 | ss_hot | dB | extracted core |
+| body_bias | at most 0.3 | 0.212 | 0.241 | ss_hot | V | extracted core |
+| rfin_dc_hg | at most 10 | 0.075 | 0.434 | ss_hot | nA | extracted core |
+| rfin_dc_lg | at most 10 | 0.075 | 0.434 | ss_hot | nA | extracted core |
+| lg_gate_cut | at least 10 | 11.3 | 10.8 | ff_hot | dB | extracted core |
+| mode_step_to_lg | at most 1 | 0.606 | 0.704 | ss_cold | us | extracted core |
+| mode_step_to_hg | at most 1 | 0.558 | 0.671 | ss_hot | us | extracted core |
+| core_hg_idd (lna_core alone) | at most 11 | 8.49 | 10.03 | ff_cold | mA | extracted core |
 
 Rows from hg_s22 down are the project's own, for rules of the plan. core_hg_idd runs in
 signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 30083 um2 (200 x 150.4 um).
+
+The same circuit with lna_core as its schematic (one `signoff sim --schematic` run a bench and corner at
+commit 2119e40, no mismatch) shows what the layout costs:
+
+| row | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
+|---|---|---|---|---|
+| hg_s21 (dB) | 25.0 | 23.9 | 18.8 (ff_hot) | 17.9 (ff_hot) |
+| hg_nf (dB) | 2.53 | 2.70 | 3.55 (ff_hot) | 3.79 (ff_hot) |
+| hg_s11 (dB) | -15.1 | -13.3 | -13.2 (ss_hot) | -12.6 (ss_cold) |
+| lg_s11 (dB) | -13.4 | -13.7 | -11.6 (ss_hot) | -11.8 (ss_hot) |
+| hg_s22 (dB) | -16.6 | -16.7 | -12.1 (ff_cold) | -12.1 (ff_cold) |
+| func (dB) | 24.7 | 23.5 | 18.6 (ff_hot) | 17.6 (ff_hot) |
+| lg_gate_cut (dB) | 11.6 | 11.3 | 11.1 (ff_hot) | 10.8 (ff_hot) |
+| hg_startup (us) | 1.12 | 1.17 | 1.71 (ss_cold) | 1.62 (ss_cold) |
+| body_bias (V) | 0.208 | 0.212 | 0.238 (ss_hot) | 0.241 (ss_hot) |
 
 Other figures of the same run, with no limit of their own:
 
