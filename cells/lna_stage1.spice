@@ -37,8 +37,8 @@ XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=2.9
 XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
 XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 49 ohm, 48 times the DC resistance of LS (0.8 nH at Q = 12), drawn as 7 strips of 2.85 um
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=19.95 l=1.72
+* 40 ohm, 48 times the DC resistance of LS (0.65 nH at Q = 12), drawn as 7 strips of 2.85 um
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=19.95 l=1.24
 * 20 kohm: well above the source impedance seen at G1, and with C1 behind G1 settles a mode change within 1 us
 XRG1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 .ends lna_stage1

@@ -23,7 +23,7 @@ WIDTH, HEIGHT = 90.0, 54.5
 def draw(kit_folder, labels=False):
     cell = gdstk.Cell("lna_stage1")
     kit = lay.kit_devices({
-        "rs": ("res", 2.85, 1.72),
+        "rs": ("res", 2.85, 1.24),
         "rd1": ("res", 5.73, RD1_LENGTH),
         "rb": ("res", 0.35, 10.5),
         "rc2": ("res", 0.35, 5),
