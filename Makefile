@@ -45,14 +45,16 @@ sim:
 # the passives turned against the transistors, outside CI; the logs feed doc/crossings.rst
 crossings: layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
 	  for bench in sparam noise startup bias_op startup_open; do \
 	    echo "== $$bench at $$corner"; \
 	    signoff sim crossings/lomtide_crossings.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || failed="$$failed $$bench.$$corner"; \
 	    grep -v '^row' build/crossings/$$bench.$$corner.log | head -n 3; \
 	  done; \
-	done
+	done; \
+	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -11,8 +11,8 @@ IREF vdd iref pwl(0 0 1u 100u)
 VLG logain 0 0
 
 * COILS AND LOADS
-* the coils as in the top level, G1 held off RF by the input network's 5.4 pF, M5's gate on D2 and
-* the buffer's mirror diode on IB3
+* the coils as in the top level, C1's 5.4 pF behind LG, M5's gate on D2 and the buffer's mirror
+* diode on IB3
 XLG gl g1 coil lind=7.2n
 CIN gl 0 5.4p
 XLS s1 0 coil lind=0.65n

@@ -30,7 +30,7 @@ XCB6B VB6B VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XRO S5 S6 sky130_fd_pr__res_generic_po w=2.2 l=1
 
 * OUTPUT COUPLING
-* 9 pF, 7 ohm at 2.45 GHz; bottom plates on S6, where the series resistor is already low impedance
+* 9 pF, 7 ohm at 2.45 GHz, with the bottom plates on the follower's side (S6)
 XC4A OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC4B OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC4C OUT S6 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

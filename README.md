@@ -25,7 +25,7 @@ the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2119e40 (`signoff run` on each
+The figures below come from `.ci/run` on a clean clone of commit fdd0ce1 (`signoff run` on each
 configuration in signoff/). lna_core is simulated from its Magic extraction (289 MOS devices and
 2393 fF of wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate
 and PW1 well estimates, and the wire loads of the routes outside the core) are schematic. signoff
@@ -38,39 +38,39 @@ signoff/lomtide_core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, its row a
 
 | row | limit | tt | worst | where | unit | from |
 |---|---|---|---|---|---|---|
-| hg_s21 | at least 13 | 23.9 | 17.9 | ff_hot | dB | extracted core |
-| hg_nf | at most 4 | 2.70 | 3.79 | ff_hot | dB | extracted core |
-| hg_s11 | at most -10 | -13.3 | -12.6 | ss_cold | dB | extracted core |
-| hg_k | at least 1 | 1440 | 1140 | ff_cold |  | extracted core |
+| hg_s21 | at least 13 | 23.9 | 17.8 | ff_hot | dB | extracted core |
+| hg_nf | at most 4 | 2.70 | 3.80 | ff_hot | dB | extracted core |
+| hg_s11 | at most -10 | -13.4 | -12.6 | ss_cold | dB | extracted core |
+| hg_k | at least 1 | 1450 | 1150 | ff_cold |  | extracted core |
 | hg_delta | at most 1 | 0.877 | 0.913 | ff_cold |  | extracted core |
 | hg_idd | at most 16 | 12.7 | 12.7 | tt | mA | extracted core |
 | lg_s11 | at most -10 | -13.7 | -11.8 | ss_hot | dB | extracted core |
-| lg_k | at least 1 | 4.58e+05 | 1.87e+05 | ff_cold |  | extracted core |
+| lg_k | at least 1 | 4.61e+05 | 1.88e+05 | ff_cold |  | extracted core |
 | lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  | extracted core |
-| lg_idd | at most 7 | 6.29 | 6.29 | tt | mA | extracted core |
+| lg_idd | at most 7 | 6.26 | 6.26 | tt | mA | extracted core |
 | lg_iip3 | at least -6 | - | - | not built yet | dBm | model (not built) |
 | model_s21 | at most 0.5 | - | - | not built yet | dB | model (not built) |
 | func_tt | at least 13 | 23.5 | 23.5 | tt | dB | extracted core |
-| func | at least 13 | 23.5 | 17.6 | ff_hot | dB | extracted core |
-| hg_startup | at most 5 | 1.17 | 1.62 | ss_cold | us | extracted core |
+| func | at least 13 | 23.5 | 17.5 | ff_hot | dB | extracted core |
+| hg_startup | at most 5 | 1.17 | 1.61 | ss_cold | us | extracted core |
 | lg_startup | at most 5 | 1.45 | 1.72 | ss_cold | us | extracted core |
 | hg_s21_mc | at least 13 | - | 23.1 | tt sample 18 | dB | extracted core |
-| hg_nf_mc | at most 4 | - | 2.73 | tt sample 16 | dB | extracted core |
+| hg_nf_mc | at most 4 | - | 2.74 | tt sample 16 | dB | extracted core |
 | hg_s11_mc | at most -10 | - | -13.1 | tt sample 27 | dB | extracted core |
 | lg_s11_mc | at most -10 | - | -13.6 | tt sample 14 | dB | extracted core |
-| hg_idd_mc | at most 16 | - | 13.4 | tt sample 28 | mA | extracted core |
-| lg_idd_mc | at most 7 | - | 6.72 | tt sample 28 | mA | extracted core |
+| hg_idd_mc | at most 16 | - | 13.3 | tt sample 28 | mA | extracted core |
+| lg_idd_mc | at most 7 | - | 6.70 | tt sample 28 | mA | extracted core |
 | hg_nf_typ (stretch) | at most 3.2 | 2.70 | 2.70 | tt | dB | extracted core |
 | hg_ripple (stretch) | at most 1 | 0.336 | 0.390 | ss_cold | dB | extracted core |
 | hg_s22 | at most -10 | -16.7 | -12.1 | ff_cold | dB | extracted core |
 | lg_s22 | at most -10 | -17.5 | -14.6 | ss_hot | dB | extracted core |
 | body_bias | at most 0.3 | 0.212 | 0.241 | ss_hot | V | extracted core |
-| rfin_dc_hg | at most 10 | 0.075 | 0.434 | ss_hot | nA | extracted core |
-| rfin_dc_lg | at most 10 | 0.075 | 0.434 | ss_hot | nA | extracted core |
+| rfin_dc_hg | at most 10 | 0.074 | 0.429 | ss_hot | nA | extracted core |
+| rfin_dc_lg | at most 10 | 0.074 | 0.429 | ss_hot | nA | extracted core |
 | lg_gate_cut | at least 10 | 11.3 | 10.8 | ff_hot | dB | extracted core |
-| mode_step_to_lg | at most 1 | 0.606 | 0.704 | ss_cold | us | extracted core |
-| mode_step_to_hg | at most 1 | 0.558 | 0.671 | ss_hot | us | extracted core |
-| core_hg_idd (lna_core alone) | at most 11 | 8.49 | 10.03 | ff_cold | mA | extracted core |
+| mode_step_to_lg | at most 1 | 0.604 | 0.704 | ss_cold | us | extracted core |
+| mode_step_to_hg | at most 1 | 0.555 | 0.667 | ss_hot | us | extracted core |
+| core_hg_idd (lna_core alone) | at most 11 | 8.73 | 9.95 | ff_cold | mA | extracted core |
 
 Rows from hg_s22 down are the project's own, for rules of the plan. core_hg_idd runs in
 signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 30083 um2 (200 x 150.4 um).
@@ -94,14 +94,14 @@ Other figures of the same run, with no limit of their own:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| HG S21 at 2.45 GHz (dB) | 24.1 | 23.7 | 27.6 | 26.1 | 18.0 |
-| HG transient gain, -40 dBm tone (dB) | 23.5 | 23.1 | 26.8 | 25.5 | 17.6 |
-| LG S21 at 2.45 GHz (dB) | -10.9 | -13.6 | -6.52 | -3.45 | -14.6 |
-| LG transient gain, -40 dBm (dB) | -10.9 | -13.6 | -6.59 | -3.47 | -14.6 |
+| HG S21 at 2.45 GHz (dB) | 24.1 | 23.7 | 27.6 | 26.0 | 18.0 |
+| HG transient gain, -40 dBm tone (dB) | 23.5 | 23.0 | 26.8 | 25.5 | 17.5 |
+| LG S21 at 2.45 GHz (dB) | -10.9 | -13.6 | -6.58 | -3.47 | -14.6 |
+| LG transient gain, -40 dBm (dB) | -10.9 | -13.6 | -6.64 | -3.50 | -14.6 |
 | LG gain at -40 dBm less LG gain at -12 dBm (dB) | -0.12 | -0.16 | -0.17 | 0.38 | 0.01 |
-| HG NF, highest over 2.4 to 2.5 GHz (dB) | 2.74 | 3.70 | 1.94 | 1.69 | 3.85 |
-| HG supply current (mA) | 12.7 | 12.3 | 12.5 | 14.0 | 12.7 |
-| LG supply current (mA) | 6.29 | 6.01 | 6.06 | 6.91 | 6.56 |
+| HG NF, highest over 2.4 to 2.5 GHz (dB) | 2.75 | 3.72 | 1.95 | 1.69 | 3.85 |
+| HG supply current (mA) | 12.7 | 12.2 | 12.4 | 13.9 | 12.6 |
+| LG supply current (mA) | 6.26 | 5.98 | 6.02 | 6.88 | 6.54 |
 | PW1 in HG (V) | 0.203 | 0.232 | 0.216 | 0.172 | 0.181 |
 
 The LG compression figures are transistor transients, not the specification's IIP3, which is judged
@@ -185,19 +185,19 @@ the planted layout fault.
 
 ## CI time
 
-The CI run of commit 2119e40 took 10 min 43 s of wall time on 8 cores (67 min of CPU). The times below
+The CI run of commit fdd0ce1 took 9 min 4 s of wall time on 8 cores (58 min of CPU). The times below
 are the wall time of each ngspice run with its measurement, read from the run folders' file times while
 eight runs shared the cores.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 5 corners + 30 samples | 3.8 | 133 |
-| noise | 5 corners + 30 samples | 1.6 | 55 |
-| startup | 5 corners + 30 samples | 57 | 1994 |
-| tran | 5 corners | 338 | 1690 |
-| core_idd | 3 corners | 10 | 31 |
-| buffer fault (startup at tt for hg_idd) | 1 | 58 | 58 |
-| layout fault (DRC of the patched core) | 1 | 18 | 18 |
+| sparam | 5 corners + 30 samples | 3.5 | 124 |
+| noise | 5 corners + 30 samples | 1.7 | 61 |
+| startup | 5 corners + 30 samples | 47 | 1631 |
+| tran | 5 corners | 311 | 1553 |
+| core_idd | 3 corners | 7 | 21 |
+| buffer fault (startup at tt for hg_idd) | 1 | 39 | 39 |
+| layout fault (DRC of the patched core) | 1 | 15 | 15 |
 
-DRC, LVS and the extraction of lna_core take 14, 7 and 6 s. pytest takes 4 s, the layout 3 s and the
+DRC, LVS and the extraction of lna_core take 12, 6 and 6 s. pytest takes 4 s, the layout 3 s and the
 gm/ID tables about 10 s.
