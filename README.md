@@ -76,19 +76,22 @@ Rows from hg_s22 down are the project's own, for rules of the plan. core_hg_idd 
 signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 30083 um2 (200 x 150.4 um).
 
 The same circuit with lna_core as its schematic (one `signoff sim --schematic` run a bench and corner at
-commit 2119e40, no mismatch) shows what the layout costs:
+commit fdd0ce1, no mismatch) shows what the layout costs:
 
 | row | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
 |---|---|---|---|---|
-| hg_s21 (dB) | 25.0 | 23.9 | 18.8 (ff_hot) | 17.9 (ff_hot) |
-| hg_nf (dB) | 2.53 | 2.70 | 3.55 (ff_hot) | 3.79 (ff_hot) |
-| hg_s11 (dB) | -15.1 | -13.3 | -13.2 (ss_hot) | -12.6 (ss_cold) |
+| hg_s21 (dB) | 24.9 | 23.9 | 18.8 (ff_hot) | 17.8 (ff_hot) |
+| hg_nf (dB) | 2.54 | 2.70 | 3.56 (ff_hot) | 3.80 (ff_hot) |
+| hg_s11 (dB) | -15.2 | -13.4 | -13.3 (ss_hot) | -12.6 (ss_cold) |
 | lg_s11 (dB) | -13.4 | -13.7 | -11.6 (ss_hot) | -11.8 (ss_hot) |
 | hg_s22 (dB) | -16.6 | -16.7 | -12.1 (ff_cold) | -12.1 (ff_cold) |
-| func (dB) | 24.7 | 23.5 | 18.6 (ff_hot) | 17.6 (ff_hot) |
-| lg_gate_cut (dB) | 11.6 | 11.3 | 11.1 (ff_hot) | 10.8 (ff_hot) |
-| hg_startup (us) | 1.12 | 1.17 | 1.71 (ss_cold) | 1.62 (ss_cold) |
+| func (dB) | 24.7 | 23.5 | 18.6 (ff_hot) | 17.5 (ff_hot) |
+| lg_gate_cut (dB) | 11.6 | 11.3 | 11.2 (ff_hot) | 10.8 (ff_hot) |
+| hg_idd (mA) | 12.7 | 12.7 | - | - |
+| lg_idd (mA) | 6.28 | 6.26 | - | - |
+| hg_startup (us) | 1.12 | 1.17 | 1.70 (ss_cold) | 1.61 (ss_cold) |
 | body_bias (V) | 0.208 | 0.212 | 0.238 (ss_hot) | 0.241 (ss_hot) |
+| hg_ripple, stretch (dB) | 0.088 | 0.336 | 0.099 (ss_cold) | 0.390 (ss_cold) |
 
 Other figures of the same run, with no limit of their own:
 
