@@ -41,7 +41,7 @@ of signoff/ because CI runs every configuration there.
 Results
 -------
 
-Run on commit 2119e40 with lna_core extracted and the buffer, coils and top level schematic, one run a
+Run on commit fdd0ce1 with lna_core extracted and the buffer, coils and top level schematic, one run a
 bench and crossing, no mismatch. Every block worked at every crossing, and no row was missed, so no
 case was added as a row. The specification's supply-current rows hold at typical only, so the currents
 below carry no limit.
@@ -60,23 +60,23 @@ below carry no limit.
    * - HG S21, lowest in band (dB)
      - at least 13
      - 24.1
-     - 20.3
+     - 20.2
      - 29.6
      - 21.0
      - met
    * - HG NF at 2.45 GHz (dB)
      - at most 4
-     - 2.00
-     - 3.83
+     - 2.01
+     - 3.84
      - 1.57
-     - 3.55
+     - 3.56
      - met
    * - HG S11, highest in band (dB)
      - at most -10
-     - -13.8
-     - -13.6
-     - -14.0
-     - -12.6
+     - -13.9
+     - -13.7
+     - -14.1
+     - -12.7
      - met
    * - LG S11, highest in band (dB)
      - at most -10
@@ -101,10 +101,10 @@ below carry no limit.
      - met
    * - HG K, lowest
      - at least 1
-     - 1760
-     - 2090
-     - 943
-     - 1440
+     - 1770
+     - 2100
+     - 949
+     - 1450
      - met
    * - HG delta, highest
      - at most 1
@@ -115,10 +115,10 @@ below carry no limit.
      - met
    * - LG K, lowest
      - at least 1
-     - 3.66e5
-     - 6.43e5
-     - 1.88e5
-     - 4.02e5
+     - 3.69e5
+     - 6.46e5
+     - 1.89e5
+     - 4.04e5
      - met
    * - LG delta, highest
      - at most 1
@@ -129,24 +129,24 @@ below carry no limit.
      - met
    * - HG supply current (mA)
      -
-     - 12.5
-     - 12.3
-     - 14.2
-     - 12.8
+     - 12.4
+     - 12.2
+     - 14.1
+     - 12.7
      -
    * - LG supply current (mA)
      -
-     - 6.04
-     - 6.00
-     - 6.97
-     - 6.58
+     - 6.01
+     - 5.98
+     - 6.92
+     - 6.54
      -
    * - HG start-up settle (us)
      - at most 5
      - 1.25
      - 1.13
      - 1.23
-     - 1.57
+     - 1.56
      - met
    * - LG start-up settle (us)
      - at most 5
@@ -158,16 +158,16 @@ below carry no limit.
    * - step to LG, settle (us)
      - at most 1
      - 0.517
-     - 0.460
+     - 0.459
      - 0.823
      - 0.809
      - met
    * - step to HG, settle (us)
      - at most 1
-     - 0.410
-     - 0.414
-     - 0.716
+     - 0.407
+     - 0.412
      - 0.712
+     - 0.708
      - met
    * - PW1 forward bias over S1, highest (V)
      - at most 0.3
@@ -178,10 +178,10 @@ below carry no limit.
      - met
    * - DC into RFIN, HG (nA)
      - at most 10
-     - 0.0025
+     - 0.0028
      - 0.0051
-     - 0.46
-     - 0.76
+     - 0.45
+     - 0.75
      - met
    * - bias block: IB1 in HG / LG (uA)
      -
@@ -206,23 +206,23 @@ below carry no limit.
      -
    * - LOGAIN open: supply current (mA)
      -
-     - 12.5
-     - 12.3
-     - 14.2
-     - 12.8
+     - 12.4
+     - 12.2
+     - 14.1
+     - 12.7
      -
    * - LOGAIN open: settle (us)
      - at most 5
      - 1.22
      - 1.11
-     - 1.45
+     - 1.23
      - 1.61
      - met
 
 With LOGAIN open, the pin settles at a few pV and the circuit draws the high-gain current at every
 crossing, so the pull-down sets high gain. No run fell back to a transient operating point (the
-measurement code refuses such a log). ss_hot_plow is the tightest crossing for NF (3.83 dB), close to
-the locked ff_hot (3.79 dB). ff_cold_phigh draws 6.97 mA in low gain at 1.98 V, against the 7 mA that
+measurement code refuses such a log). ss_hot_plow is the tightest crossing for NF (3.84 dB), close to
+the locked ff_hot (3.80 dB). ff_cold_phigh draws 6.92 mA in low gain at 1.98 V, against the 7 mA that
 the specification sets at typical only.
 
 Not run at the crossings: tran (the whole-circuit transient) and mismatch.
