@@ -25,8 +25,8 @@ the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fdd0ce1 (`signoff run` on each
-configuration in signoff/). lna_core is simulated from its Magic extraction (289 MOS devices and
+The figures below come from `.ci/run` on a clean clone of commit 2a788eb (`signoff run` on each
+configuration in signoff/). The run of fdd0ce1, which has the same circuit, gave the same values. lna_core is simulated from its Magic extraction (289 MOS devices and
 2393 fF of wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate
 and PW1 well estimates, and the wire loads of the routes outside the core) are schematic. signoff
 prints every row as "met on the schematic" because part of the circuit is schematic. The corners are
@@ -188,19 +188,19 @@ the planted layout fault.
 
 ## CI time
 
-The CI run of commit fdd0ce1 took 9 min 4 s of wall time on 8 cores (58 min of CPU). The times below
+The CI run of commit 2a788eb took 8 min 10 s of wall time on 8 cores (52 min of CPU). The times below
 are the wall time of each ngspice run with its measurement, read from the run folders' file times while
 eight runs shared the cores.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 5 corners + 30 samples | 3.5 | 124 |
-| noise | 5 corners + 30 samples | 1.7 | 61 |
-| startup | 5 corners + 30 samples | 47 | 1631 |
-| tran | 5 corners | 311 | 1553 |
-| core_idd | 3 corners | 7 | 21 |
-| buffer fault (startup at tt for hg_idd) | 1 | 39 | 39 |
-| layout fault (DRC of the patched core) | 1 | 15 | 15 |
+| sparam | 5 corners + 30 samples | 3.5 | 122 |
+| noise | 5 corners + 30 samples | 1.7 | 60 |
+| startup | 5 corners + 30 samples | 42 | 1473 |
+| tran | 5 corners | 272 | 1358 |
+| core_idd | 3 corners | 7 | 20 |
+| buffer fault (startup at tt for hg_idd) | 1 | 37 | 37 |
+| layout fault (DRC of the patched core) | 1 | 14 | 14 |
 
-DRC, LVS and the extraction of lna_core take 12, 6 and 6 s. pytest takes 4 s, the layout 3 s and the
+DRC, LVS and the extraction of lna_core take 10, 5 and 5 s. pytest takes 5 s, the layout 3 s and the
 gm/ID tables about 10 s.
