@@ -1,6 +1,5 @@
 import math
 import subprocess
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -158,29 +157,14 @@ def ring(cell, layer, x0, y0, x1, y1, width):
 def tap_ring(cell, kind, x0, y0, x1, y1, width=0.6):
     """A guard ring of tap with contacts up to metal 1: p+ on the substrate or p-well, n+ in an n-well.
 
-    x0 y0 x1 y1 is the ring's outer edge. Returns the metal-1 ring's four sides.
+    x0 y0 x1 y1 is the ring's outer edge. Returns the metal-1 ring's four sides: bottom, top, left, right.
     """
-    implant = "psdm" if kind == "p" else "nsdm"
-    ring(cell, "tap", x0, y0, x1, y1, width)
-    ring(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT, width + 2 * IMPLANT)
-    if kind == "n":
-        ring(cell, "nwell", x0 - NWELL_PDIFF, y0 - NWELL_PDIFF, x1 + NWELL_PDIFF, y1 + NWELL_PDIFF, width + 2 * NWELL_PDIFF)
-    sides = []
-    for side in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0 + width, x0 + width, y1 - width),
-                 (x1 - width, y0 + width, x1, y1 - width)):
-        sx0, sy0, sx1, sy1 = side
-        inset = (width - LICON) / 2
-        if sx1 - sx0 > sy1 - sy0:
-            cuts(cell, "licon", sx0 + 0.12, sy0 + inset, sx1 - 0.12, sy1 - inset, LICON, LICON_SPACE)
-        else:
-            cuts(cell, "licon", sx0 + inset, sy0 + 0.12, sx1 - inset, sy1 - 0.12, LICON, LICON_SPACE)
-    ring(cell, "li", x0, y0, x1, y1, width)
-    for side in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0 + width, x0 + width, y1 - width),
-                 (x1 - width, y0 + width, x1, y1 - width)):
-        sx0, sy0, sx1, sy1 = side
-        cuts(cell, "mcon", sx0 + 0.1, sy0 + 0.1, sx1 - 0.1, sy1 - 0.1, 0.17, 0.19)
-    sides = ring(cell, "met1", x0, y0, x1, y1, width)
-    return sides
+    tap_strip(cell, kind, x0, y0, x1, y0 + width)
+    tap_strip(cell, kind, x0, y1 - width, x1, y1)
+    tap_strip(cell, kind, x0, y0 + width, x0 + width, y1 - width)
+    tap_strip(cell, kind, x1 - width, y0 + width, x1, y1 - width)
+    return [Rect("met1", *side) for side in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                                            (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1))]
 
 
 def tap_strip(cell, kind, x0, y0, x1, y1):
@@ -221,7 +205,7 @@ class Mos(Device):
                 "fingers": self.fingers, "diff": [self.diff]}
 
 
-def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, pitch_extra=0.0):
+def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None):
     """Draw an nfet_01v8 (kind 'n') or pfet_01v8 ('p') of fingers x width / length.
 
     Sources sit left of the first finger and alternate with drains. Every finger's poly runs into a
@@ -231,10 +215,9 @@ def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, 
     """
     cell = gdstk.Cell(name)
     column = LICON
-    gap = LICON_GATE + pitch_extra / 2
-    pitch = snap(length + 2 * gap + column)
+    pitch = snap(length + 2 * LICON_GATE + column)
     columns = [snap(index * pitch) for index in range(fingers + 1)]
-    gates = [snap(x + column / 2 + gap) for x in columns[:-1]]  # left edge of each finger
+    gates = [snap(x + column / 2 + LICON_GATE) for x in columns[:-1]]  # left edge of each finger
     diff = box(cell, "diff", -column / 2 - LICON_DIFF, 0, columns[-1] + column / 2 + LICON_DIFF, width)
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, diff.x0 - IMPLANT, diff.y0 - IMPLANT, diff.x1 + IMPLANT, diff.y1 + IMPLANT)
@@ -274,11 +257,11 @@ def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, 
     if straps is None:
         straps = max(1, int(width // 2.5))
     band = width / (2 * straps)
-    gap = 0.26 if band > 3.2 else 0.13  # metal 2 over 3 um wide needs 0.28 um of space (m2.3ab)
+    strap_gap = 0.26 if band > 3.2 else 0.13  # metal 2 over 3 um wide needs 0.28 um of space (m2.3ab)
     source_straps, drain_straps = [], []
     for index in range(2 * straps):
         y0 = snap(index * band + 0.04)
-        y1 = snap((index + 1) * band - gap)
+        y1 = snap((index + 1) * band - strap_gap)
         if y1 - y0 < 0.32:
             raise ValueError(f"{name}: {width} um fingers are too short for {straps} straps a side")
         is_source = index % 2 == 0
