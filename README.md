@@ -26,7 +26,8 @@ the size that the layout draws. RO is the buffer's output resistor.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit 2a788eb (`signoff run` on each
-configuration in signoff/). The run of fdd0ce1, which has the same circuit, gave the same values. lna_core is simulated from its Magic extraction (289 MOS devices and
+configuration in signoff/). The runs of fdd0ce1 (the same circuit) and 37b72e9 (the same merged
+geometry, guard rings drawn as strips) gave the same values. lna_core is simulated from its Magic extraction (289 MOS devices and
 2393 fF of wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate
 and PW1 well estimates, and the wire loads of the routes outside the core) are schematic. signoff
 prints every row as "met on the schematic" because part of the circuit is schematic. The corners are
