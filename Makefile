@@ -6,7 +6,7 @@ BENCH ?= sparam
 CROSSINGS := ss_cold_plow ss_hot_plow ff_cold_phigh ff_hot_phigh
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all tables layout picture signoff test pytest sim crossings clean
+.PHONY: all tables layout model picture signoff test pytest sim crossings iip3 noise-budget plots views clean
 
 all: signoff
 
@@ -17,12 +17,19 @@ layout:
 	$(PYTHON) -m layout.lna_core build/gds/lna_core.gds
 	$(PYTHON) -m layout.measure build/gds/lna_core.gds
 
+# the Verilog-A model, compiled for ngspice's OSDI interface
+model: build/model/lomtide.osdi
+
+build/model/lomtide.osdi: model/lomtide.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # the layout picture of the docs, from KLayout's Python module
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/lna_core.gds doc/lna_core.png
 
 # every configuration, whole, then the results table
-signoff: tables layout
+signoff: tables layout model
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -55,6 +62,27 @@ crossings: layout
 	  done; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossing runs that failed:$$failed"; exit 1; }
+
+# the transistors' two-tone IIP3 in both modes at tt, outside CI
+iip3: layout
+	signoff sim signoff/lomtide.toml two_tone --corner tt --samples 0 --out build/iip3
+
+# the high-gain noise budget by contributor at 2.45 GHz, outside CI
+noise-budget: layout
+	@for corner in tt ss_hot; do \
+	  echo "== noise budget at $$corner"; \
+	  signoff sim signoff/lomtide.toml noise_budget --corner $$corner --samples 0 \
+	    --out build/noise-budget-$$corner || exit 1; \
+	  cat build/noise-budget-$$corner/spec/noise_budget/$$corner/noise_budget.txt; \
+	done
+
+# the datasheet plots in doc/plots, from the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/lomtide
+
+# Touchstone files of both modes at every corner of signoff/lomtide.toml, in build/views
+views: layout
+	$(PYTHON) views/touchstone.py
 
 clean:
 	rm -rf build

@@ -111,7 +111,7 @@ Review of the first circuit
 ---------------------------
 
 The landed first circuit and the plan for the drawn core and the model were reviewed again. Rows 14,
-19 and 20 concern the model and the datasheet, which are not built yet.
+19 and 20 concern the model and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -136,8 +136,11 @@ The landed first circuit and the plan for the drawn core and the model were revi
      - The model fault as planned (the low-gain leg on the wrong phase) raises the low-gain current, so
        it can only help lg_iip3.
      - serious
-     - A graded slip that starves the low-gain path, planted with the model.
-     - the faults check, once the model is built (pending)
+     - The planned starving slip (the always-on sink leg at 4 units instead of 36) and two others
+       outside the core left the model's lg_iip3 at +1.4, +12.5 and +2.4 dBm at ff_hot (failures
+       notes). The planted slip ties lna_core's LOGAIN input to VSS at the top level, so the circuit
+       stays in high gain, and lg_iip3 reads -13.9 dBm at ff_hot.
+     - the faults check (tests/faults/core_mode_tied_low.patch fails lg_iip3 at every corner)
    * - 15
      - Magic writes every finger as a device, so the extracted transients run several times slower.
      - serious
@@ -169,13 +172,16 @@ The landed first circuit and the plan for the drawn core and the model were revi
      - A cubic fitted where the low-gain gain moves by 0.03 dB can take either sign, and a P1dB level
        lets the off bypass switch's junction clip.
      - minor
-     - Stated levels and reltol below the switch's limit, with the clipping level printed.
-     - lg_iip3, once the model is built (pending)
+     - The model bench states its levels and reltol, fits the cubic over the lowest levels that it
+       follows within 0.02 dB, and leaves out any level whose node A peaks above 0.8 of the point
+       where the off switch carries 10 uA. That point is printed as lg_clip_v and lg_clip_dbm.
+     - lg_iip3; the model bench's lg_clip_v, lg_clip_dbm and lg_cubic_top_dbm at every corner
    * - 20
      - Low-gain HD2 is -14 dBc at -12 dBm and no row judges it.
      - minor
-     - None in the circuit; the datasheet states it with its run.
-     - the datasheet, with the model
+     - None in the circuit. The model bench prints lg_hd2_dbc and lg_hd3_dbc at -12 dBm from the
+       transistors' stepped transient, and the datasheet states them with the run.
+     - the datasheet's linearity section, from the CI run's model bench
    * - 21
      - The worst NF and gain corner, hot with the passives low, was not a locked corner.
      - serious

@@ -120,3 +120,32 @@ lna_core alone drew 8.49 mA at tt and 10.03 mA at ff_cold on the first extractio
 8.5 and about 9.2 mA. At 1.98 V M1 sits at a larger VDS than its replica, and its current rises by about
 10 percent (finding 9 of the plan's review). The schematic read 9.85 mA there. The row on the core alone
 was set at 11 mA, which bounds that rise at every corner of its configuration.
+
+The planned model fault could not move lg_iip3
+----------------------------------------------
+
+The plan's slip for the model fault was the buffer's always-on sink leg at 4 units instead of 36. At
+ff_hot it cut low-gain S21 from -14.6 to -23.5 dB, and the model's lg_iip3 read +1.4 dBm, over the
+-6 dBm that the fault must reach. A starved follower runs near weak inversion, where its own intercept
+is set by the swing at its gate (a few times n kT/q) and not by its current, and low gain brings only
+about a third of the input to that gate at the hot corners. Two more slips outside the core missed as
+well: the always-on leg on the switched gate line (+12.5 dBm, low-gain S21 -35 dB) and the attenuator's
+switches on the opposite phase (+2.4 dBm). In low gain the output stages reach their intercept only
+with the gain of high gain. The planted slip ties lna_core's LOGAIN input to VSS at the top level,
+which leaves the circuit in high gain and reads -13.9 dBm at ff_hot.
+
+No single cubic follows low gain
+--------------------------------
+
+In low gain at tt the transistors' gain rises by 0.2 dB from -30 to -7 dBm and then falls by 1.3 dB at
+0 dBm. One cubic over every level missed by up to 0.3 dB and gave a3 = -1.33 /V^2, against
++1.36 /V^2 from the levels up to -7 dBm. The fit now takes a3 over the lowest levels that a cubic follows within 0.02 dB rms, then
+fits the input limit xlim over every level with a3 held. The compiled model then follows the
+transistors' transient gain within 0.11 dB at every level at tt.
+
+Node A closer to the switch's limit at ss_hot
+---------------------------------------------
+
+At ss_hot the off bypass switch carries 10 uA at 0.444 V, against 0.489 V at tt, and the 0 dBm level
+peaked at 0.362 V at node A, over the 0.8 margin. The first fit stopped there. Each level's node-A
+peak is now measured in its own window, and only the levels under the margin enter the fit.

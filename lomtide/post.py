@@ -4,11 +4,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from lomtide import MeasurementError
+from lomtide.budget import budget_table, device_densities, group_devices, read_core, read_named_row
 from lomtide.fourier import fundamental_amplitude
-from lomtide.noise import noise_figure_db
-from lomtide.results import check_log, read_wrdata
+from lomtide.iip3 import fit_iip3
+from lomtide.noise import BOLTZMANN, SOURCE_RESISTANCE, T0, noise_figure_db
+from lomtide.results import check_log, print_figures, read_wrdata
 from lomtide.sparam import (
     check_port_order,
     delta_magnitude,
@@ -38,6 +41,21 @@ TONE_WINDOWS = {  # figure: start of its window, s
     "lg_gain_db": 3.4e-6,  # LG, -40 dBm
     "lg_gain_m12dbm_db": 3.6e-6,  # LG, -12 dBm
 }
+
+# TWO-TONE
+TWO_TONE_TONES = (2.445e9, 2.455e9)  # Hz
+TWO_TONE_PRODUCTS = (2.435e9, 2.465e9)  # Hz, 2 f1 - f2 and 2 f2 - f1
+TWO_TONE_LEVELS = 8
+TWO_TONE_DWELL = 300e-9  # s
+TWO_TONE_SETTLE = 100e-9  # s
+TWO_TONE_WINDOW = 200e-9  # s, whole cycles of all four frequencies
+TWO_TONE_SAMPLES = 32000  # 6.25 ps apart
+LOAD_RESISTANCE = 50.0  # ohm
+NODE_A_LIMIT = 0.55  # V, where the off bypass switch's drain junction starts to conduct
+
+# NOISE BUDGET
+BUDGET_TOLERANCE = 0.01  # sum of the groups against F - 1 from the NF
+DENSITY_TOLERANCE = 1e-6  # sum of the device densities squared against onoise_spectrum squared
 
 
 def run_folder():
@@ -135,7 +153,128 @@ def tran(folder):
     return figures
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "startup": startup, "startup_open": startup_open, "tran": tran}
+def power_dbm(amplitude, resistance=LOAD_RESISTANCE):
+    return 10 * np.log10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
+def tone_amplitudes(spline, frequencies, start):
+    """Peak amplitude of each frequency over the two-tone window from start, each a whole number of cycles."""
+    for frequency in frequencies:
+        cycles = TWO_TONE_WINDOW * frequency
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise MeasurementError(f"{TWO_TONE_WINDOW:g} s holds no whole number of cycles at {frequency:g} Hz")
+    low, high = spline.x[0], spline.x[-1]
+    slack = 1e-6 * TWO_TONE_WINDOW
+    if start < low - slack or start + TWO_TONE_WINDOW > high + slack:
+        raise MeasurementError(
+            f"window {start:g} to {start + TWO_TONE_WINDOW:g} s lies outside the data ({low:g} to {high:g} s)"
+        )
+    uniform = start + np.arange(TWO_TONE_SAMPLES) * (TWO_TONE_WINDOW / TWO_TONE_SAMPLES)
+    samples = spline(uniform)
+    return [
+        2 * np.abs(np.sum(samples * np.exp(-2j * np.pi * frequency * (uniform - start)))) / TWO_TONE_SAMPLES
+        for frequency in frequencies
+    ]
+
+
+def two_tone_table(time, incident, output):
+    """pin, fund and im3 in dBm per tone, one row a level."""
+    # A straight line between samples loses sinc^2(f h) of every tone, 0.4 dB at 50 ps steps, and the
+    # intercept moves by as much, so the samples are joined by a cubic spline instead.
+    incident = CubicSpline(time, incident)
+    output = CubicSpline(time, output)
+    rows = []
+    for level in range(TWO_TONE_LEVELS):
+        start = level * TWO_TONE_DWELL + TWO_TONE_SETTLE
+        pin = power_dbm(np.array(tone_amplitudes(incident, TWO_TONE_TONES, start)))
+        fund = power_dbm(np.array(tone_amplitudes(output, TWO_TONE_TONES, start)))
+        im3 = power_dbm(np.array(tone_amplitudes(output, TWO_TONE_PRODUCTS, start)))
+        if abs(pin[0] - pin[1]) > 0.01:
+            raise MeasurementError(f"level {level + 1}: incident tones differ by {abs(pin[0] - pin[1]):.3f} dB")
+        rows.append((np.mean(pin), np.mean(fund), np.max(im3)))
+    return np.array(rows)
+
+
+def two_tone(folder):
+    check_log(folder / "run.log")
+    figures = {}
+    for mode in ("hg", "lg"):
+        time, incident, output, node_a = read_wrdata(folder / f"two_tone_{mode}_wave.txt", 3)
+        end = TWO_TONE_LEVELS * TWO_TONE_DWELL
+        if time[-1] < end * (1 - 1e-9):
+            raise MeasurementError(f"{mode}: the transient ends at {time[-1]:g} s, before {end:g} s")
+        table = two_tone_table(time, incident, output)
+        lines = ["pin_dbm fund_dbm im3_dbm"] + [f"{pin:.4f} {fund:.4f} {im3:.4f}" for pin, fund, im3 in table]
+        (folder / f"two_tone_{mode}.txt").write_text("\n".join(lines) + "\n")
+
+        intercept = fit_iip3(table[:, 0], table[:, 1], table[:, 2])
+        figures[f"{mode}_iip3_dbm"] = intercept.iip3_dbm
+        figures[f"{mode}_two_tone_gain_db"] = intercept.gain_db
+        figures[f"{mode}_fund_slope"] = intercept.fund_slope
+        figures[f"{mode}_im3_slope"] = intercept.im3_slope
+        figures[f"{mode}_fit_low_dbm"] = table[intercept.used[0], 0]
+        figures[f"{mode}_fit_high_dbm"] = table[intercept.used[-1], 0]
+        if mode == "lg":
+            figures["lg_node_a_peak_v"] = np.max(np.abs(node_a))
+
+    # Above this the junction clips node A on negative peaks, which the model's cubic leaves out.
+    if figures["lg_node_a_peak_v"] >= NODE_A_LIMIT:
+        raise MeasurementError(
+            f"node A reaches {figures['lg_node_a_peak_v']:.3f} V in low gain, at or over {NODE_A_LIMIT} V"
+        )
+    return figures
+
+
+def noise_budget(folder):
+    check_log(folder / "run.log", need_sparse=True)
+    frequency, gain_real, gain_imag = read_wrdata(folder / "noise_budget_gain.txt", 2)
+    values = read_named_row(folder / "noise_budget_onoise.txt")
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise MeasurementError(f"noise_budget_onoise.txt: no {name}")
+    if len(frequency) != 1 or abs(frequency[0] - F0) > 1 or abs(values["frequency"] - F0) > 1:
+        raise MeasurementError(f"the budget must be taken at {F0:g} Hz alone")
+
+    # device totals must add up to the output noise
+    densities = device_densities(values)
+    output_square = values["onoise_spectrum"] ** 2
+    device_square = sum(density**2 for density in densities.values())
+    if abs(device_square / output_square - 1) > DENSITY_TOLERANCE:
+        raise MeasurementError(
+            f"the devices add up to {device_square:.6g} V^2/Hz against {output_square:.6g} at the output"
+        )
+
+    # each group over the source's own output noise
+    squares, fingers = group_devices(densities, read_core(folder / "cells.spice"))
+    source_square = 4 * BOLTZMANN * T0 * SOURCE_RESISTANCE * (gain_real[0] ** 2 + gain_imag[0] ** 2)
+    factors = {group: square / source_square for group, square in squares.items()}
+
+    nf_db = noise_figure_db(values["inoise_spectrum"])
+    factor = 10 ** (nf_db / 10)
+    excess = sum(factors.values())
+    if abs(excess / (factor - 1) - 1) > BUDGET_TOLERANCE:
+        raise MeasurementError(
+            f"the groups add up to {excess:.5f} of noise factor against F - 1 = {factor - 1:.5f} from the NF"
+        )
+    (folder / "noise_budget.txt").write_text(budget_table(factors, factor - 1))
+
+    figures = {"hg_f": factor, "hg_nf_db": nf_db, "hg_f_minus_1": factor - 1, "groups_f_minus_1": excess}
+    for group, value in factors.items():
+        figures[f"{group}_share_pct"] = 100 * value / (factor - 1)
+    figures["m1_fingers"] = fingers["m1"]
+    figures["m2_fingers"] = fingers["m2_cascode"]
+    return figures
+
+
+BENCHES = {
+    "sparam": sparam,
+    "noise": noise,
+    "startup": startup,
+    "startup_open": startup_open,
+    "tran": tran,
+    "two_tone": two_tone,
+    "noise_budget": noise_budget,
+}
 
 
 def main(arguments=None):
@@ -147,13 +286,7 @@ def main(arguments=None):
     except (MeasurementError, OSError, ValueError) as error:
         print(f"lomtide.post {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"lomtide.post {bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return print_figures(figures, f"lomtide.post {bench}")
 
 
 if __name__ == "__main__":

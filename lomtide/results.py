@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -79,3 +80,14 @@ def check_log(path, need_sparse=False):
 
     if need_sparse and "Using SPARSE" not in text:
         raise MeasurementError(f"{path}: no 'Using SPARSE' line, .noise needs .options sparse")
+
+
+def print_figures(figures, program):
+    """Print each figure as "name = value", or name the first that is not finite and return 1."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    return 0

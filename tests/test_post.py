@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -7,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from lomtide.noise import BOLTZMANN
 
 
 def post(bench, folder):
@@ -113,4 +115,150 @@ def test_open_start_missing_file(open_start_run):
 def test_open_start_transient_op_fallback(open_start_run):
     shutil.copy(CASES / "transient_op_fallback.log", open_start_run / "run.log")
     result = post("startup_open", open_start_run)
+    assert result.returncode != 0 and "transient operating-point" in result.stderr
+
+
+# NOISE BUDGET
+
+budget_spec = importlib.util.spec_from_file_location("noise_budget_case", CASES / "noise_budget_case.py")
+budget_case = importlib.util.module_from_spec(budget_spec)
+budget_spec.loader.exec_module(budget_case)
+
+
+@pytest.fixture
+def budget_run(tmp_path):
+    shutil.copy(CASES / "clean_noise.log", tmp_path / "run.log")
+    shutil.copy(CASES / "noise_budget_cells.spice", tmp_path / "cells.spice")
+    for name in ("noise_budget_onoise.txt", "noise_budget_gain.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path
+
+
+def test_budget_files_match_generator():
+    assert (CASES / "noise_budget_onoise.txt").read_text() == budget_case.onoise_text()
+    assert (CASES / "noise_budget_gain.txt").read_text() == budget_case.gain_text()
+
+
+def test_budget_shares(budget_run):
+    result = post("noise_budget", budget_run)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    source = 4 * BOLTZMANN * 290 * 50 * 100
+    assert figures["hg_f_minus_1"] == pytest.approx(49e-18 / source, rel=1e-6)
+    for group, squares in budget_case.EXPECTED_SQUARES.items():
+        assert figures[f"{group}_share_pct"] == pytest.approx(100 * squares / 49, abs=1e-3), group
+    assert figures["m1_fingers"] == 2 and figures["m2_fingers"] == 1
+
+    table = (budget_run / "noise_budget.txt").read_text().splitlines()
+    assert table[0] == "group factor share_pct"
+    assert table[-1].split()[0] == "sum" and float(table[-1].split()[2]) == pytest.approx(100, abs=0.01)
+
+
+def test_budget_missing_device(budget_run):
+    devices = [device for device in budget_case.DEVICES if "xbuf" not in device[0]]
+    (budget_run / "noise_budget_onoise.txt").write_text(budget_case.onoise_text(devices))
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "add up" in result.stderr
+
+
+def test_budget_unknown_device(budget_run):
+    devices = [(name.replace("xbuf", "xspare"), total, generators) for name, total, generators in budget_case.DEVICES]
+    (budget_run / "noise_budget_onoise.txt").write_text(budget_case.onoise_text(devices))
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "no group" in result.stderr
+
+
+def test_budget_gain_disagrees(budget_run):
+    (budget_run / "noise_budget_gain.txt").write_text(" 2.45e9 6.0 2.45e9 7.0\n")
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "F - 1" in result.stderr
+
+
+def test_budget_without_m1(budget_run):
+    path = budget_run / "cells.spice"
+    path.write_text(path.read_text().replace(" G1 ", " G2 "))
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "G1" in result.stderr
+
+
+def test_budget_schematic_core(budget_run):
+    (budget_run / "cells.spice").write_text(
+        ".subckt lna_core G1 S1 D1 P2 D2 PW1 IB3 IREF LOGAIN LGEN HGEN VDD VSS\n"
+        "XS1 G1 S1 D1 PW1 VBB IB1 VCAS LGEN HGEN VDD VSS lna_stage1\n"
+        ".ends lna_core\n"
+    )
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "core netlist" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["noise_budget_onoise.txt", "noise_budget_gain.txt", "cells.spice", "run.log"])
+def test_budget_missing_file(budget_run, name):
+    (budget_run / name).unlink()
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and result.stderr
+
+
+def test_budget_needs_sparse(budget_run):
+    log = budget_run / "run.log"
+    log.write_text(log.read_text().replace("Using SPARSE", "Using KLU"))
+    result = post("noise_budget", budget_run)
+    assert result.returncode != 0 and "SPARSE" in result.stderr
+
+
+# TWO-TONE
+
+waves_spec = importlib.util.spec_from_file_location("two_tone_waves", CASES / "two_tone_waves.py")
+waves = importlib.util.module_from_spec(waves_spec)
+waves_spec.loader.exec_module(waves)
+
+
+@pytest.fixture(scope="module")
+def two_tone_waves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("two_tone_waves")
+    waves.write_waves(folder)
+    return folder
+
+
+@pytest.fixture
+def two_tone_run(tmp_path, two_tone_waves):
+    shutil.copy(CASES / "clean_noise.log", tmp_path / "run.log")
+    for mode in ("hg", "lg"):
+        shutil.copy(two_tone_waves / f"two_tone_{mode}_wave.txt", tmp_path)
+    return tmp_path
+
+
+def test_two_tone_known_cubic(two_tone_run):
+    result = post("two_tone", two_tone_run)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    # the fitted levels include a little compression at the top, about 0.03 dB of intercept
+    assert figures["hg_iip3_dbm"] == pytest.approx(waves.known_iip3_dbm("hg"), abs=0.1)
+    assert figures["lg_iip3_dbm"] == pytest.approx(waves.known_iip3_dbm("lg"), abs=0.1)
+    assert figures["hg_im3_slope"] == pytest.approx(3, abs=0.01)
+    peak = waves.NODE_A_GAIN * 2 * waves.incident_peak(-6)
+    assert figures["lg_node_a_peak_v"] == pytest.approx(peak, rel=0.01)
+
+    lines = (two_tone_run / "two_tone_hg.txt").read_text().splitlines()
+    assert lines[0] == "pin_dbm fund_dbm im3_dbm" and len(lines) == 9
+    assert float(lines[1].split()[0]) == pytest.approx(-54, abs=0.01)
+
+
+def test_two_tone_node_a_over_limit(tmp_path):
+    shutil.copy(CASES / "clean_noise.log", tmp_path / "run.log")
+    waves.write_waves(tmp_path, node_a_gain=2.0)
+    result = post("two_tone", tmp_path)
+    assert result.returncode != 0 and "node A" in result.stderr
+
+
+def test_two_tone_short_run(two_tone_run):
+    path = two_tone_run / "two_tone_lg_wave.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    result = post("two_tone", two_tone_run)
+    assert result.returncode != 0 and result.stderr
+
+
+def test_two_tone_transient_op_fallback(two_tone_run):
+    shutil.copy(CASES / "transient_op_fallback.log", two_tone_run / "run.log")
+    result = post("two_tone", two_tone_run)
     assert result.returncode != 0 and "transient operating-point" in result.stderr

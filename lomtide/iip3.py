@@ -1,0 +1,158 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lomtide import MeasurementError
+
+HEADER = ("pin_dbm", "fund_dbm", "im3_dbm")
+MIN_LEVELS = 3
+
+# The slope between neighbouring levels must lie this close to 1 (fundamental) and 3 (IM3) for both
+# levels to count. IM3 gets more room because it sits nearest the Fourier floor of a transient.
+STEP_TOLERANCE_FUND = 0.1  # dB/dB
+STEP_TOLERANCE_IM3 = 0.3  # dB/dB
+
+# Free straight-line slopes over the chosen run. These are tighter than the step tolerances because
+# the fit averages out noise that a single step does not, so a run that drifts as a whole is refused.
+FIT_TOLERANCE_FUND = 0.05  # dB/dB
+FIT_TOLERANCE_IM3 = 0.15  # dB/dB
+
+
+@dataclass(frozen=True)
+class Intercept:
+    iip3_dbm: float
+    oip3_dbm: float
+    gain_db: float
+    fund_slope: float  # free fit over the used levels, dB/dB
+    im3_slope: float
+    used: np.ndarray  # indices of the fitted levels
+
+
+def read_two_tone(path):
+    """Return pin, fund and im3 (dBm per tone) from a two-tone table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+    if not any(line.strip() for line in lines):
+        raise MeasurementError(f"{path}: empty")
+    if tuple(lines[0].split()) != HEADER:
+        raise MeasurementError(f"{path}:1: header is not '{' '.join(HEADER)}'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != len(HEADER):
+            raise MeasurementError(f"{path}:{number}: {len(tokens)} values, a row has {len(HEADER)}")
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+
+    if len(rows) < MIN_LEVELS:
+        raise MeasurementError(f"{path}: {len(rows)} levels, at least {MIN_LEVELS} needed")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: pin_dbm is not strictly increasing")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def longest_run(good_steps):
+    """Levels joined by the longest run of good steps.
+
+    A tie goes to the higher run, where IM3 lies furthest above the simulator's floor.
+    """
+    best = (0, 0)
+    start = None
+    for index, good in enumerate(list(good_steps) + [False]):
+        if good and start is None:
+            start = index
+        elif not good and start is not None:
+            if index - start >= best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best == (0, 0):
+        return np.arange(0)
+    return np.arange(best[0], best[1] + 1)
+
+
+def fit_iip3(pin_dbm, fund_dbm, im3_dbm):
+    """Intercept of the 1:1 fundamental line and the 3:1 IM3 line over the levels where both hold."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    fund = np.asarray(fund_dbm, dtype=float)
+    im3 = np.asarray(im3_dbm, dtype=float)
+    if pin.ndim != 1 or pin.shape != fund.shape or pin.shape != im3.shape:
+        raise MeasurementError("pin, fundamental and IM3 must be equal-length lists")
+    if len(pin) < MIN_LEVELS:
+        raise MeasurementError(f"{len(pin)} levels, at least {MIN_LEVELS} needed")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(fund)) and np.all(np.isfinite(im3))):
+        raise MeasurementError("NaN or infinite value in the two-tone table")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("pin is not strictly increasing")
+
+    # slopes between neighbouring levels
+    step = np.diff(pin)
+    fund_steps = np.diff(fund) / step
+    im3_steps = np.diff(im3) / step
+    good = (np.abs(fund_steps - 1) <= STEP_TOLERANCE_FUND) & (np.abs(im3_steps - 3) <= STEP_TOLERANCE_IM3)
+    used = longest_run(good)
+    if len(used) < MIN_LEVELS:
+        raise MeasurementError(
+            f"the fundamental and IM3 slopes hold over {len(used)} consecutive levels, "
+            f"at least {MIN_LEVELS} needed"
+        )
+    if np.any(im3[used] >= fund[used]):
+        raise MeasurementError("IM3 is not below the fundamental at the fitted levels (columns swapped?)")
+
+    # fixed slopes
+    gain = np.mean(fund[used] - pin[used])
+    im3_intercept = np.mean(im3[used] - 3 * pin[used])
+    iip3 = (gain - im3_intercept) / 2
+
+    # free slopes over the same levels
+    fund_slope = np.polyfit(pin[used], fund[used], 1)[0]
+    im3_slope = np.polyfit(pin[used], im3[used], 1)[0]
+    if abs(fund_slope - 1) > FIT_TOLERANCE_FUND or abs(im3_slope - 3) > FIT_TOLERANCE_IM3:
+        raise MeasurementError(
+            f"free slopes {fund_slope:.3f} (fundamental) and {im3_slope:.3f} (IM3) over "
+            f"{pin[used[0]]:g} to {pin[used[-1]]:g} dBm are too far from 1 and 3"
+        )
+
+    return Intercept(
+        iip3_dbm=float(iip3),
+        oip3_dbm=float(iip3 + gain),
+        gain_db=float(gain),
+        fund_slope=float(fund_slope),
+        im3_slope=float(im3_slope),
+        used=used,
+    )
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lomtide.iip3")
+    parser.add_argument("table", help="two-tone table: pin_dbm fund_dbm im3_dbm")
+    table = parser.parse_args(arguments).table
+    try:
+        intercept = fit_iip3(*read_two_tone(table))
+    except (MeasurementError, OSError) as error:
+        print(f"lomtide.iip3: {error}", file=sys.stderr)
+        return 1
+    print(f"iip3_dbm = {intercept.iip3_dbm:.6g}")
+    print(f"oip3_dbm = {intercept.oip3_dbm:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

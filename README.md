@@ -156,18 +156,24 @@ From the repository root:
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner on the extracted core, while designing |
 | `make picture` | renders doc/lna_core.png from the built GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | sparam, noise, startup, bias_op and a start-up with LOGAIN open at the four crossings, outside CI; logs in build/crossings |
+| `make model` | compiles model/lomtide.va with OpenVAF into build/model/lomtide.osdi |
+| `make iip3` | the transistors' two-tone IIP3 in both modes at tt, outside CI (build/iip3) |
+| `make noise-budget` | the HG noise factor split by contributor at tt and ss_hot, outside CI |
+| `make views` | Touchstone files of the whole IP (extracted core) in both modes at every corner, in build/views |
+| `make plots` | the datasheet's plots in doc/plots from the run folders of the last `make signoff` (needs matplotlib) |
 
 `make test` is the test command that CI runs (`.ci/run`). The project needs `signoff`, the sign-off
-command installed on the machines (it is not part of this repository), with ngspice 45, Magic, netgen
-and KLayout's Python module, and the sky130A kit under `$PDK_ROOT`. Only a last line of
+command installed on the machines (it is not part of this repository), with ngspice 45, OpenVAF, Magic,
+netgen and KLayout's Python module, and the sky130A kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints. The Python code needs numpy, scipy, scikit-rf and gdstk, which .ci/run
-installs.
+installs, and matplotlib 3.11.2 for `make plots`, which CI does not run.
 
 ## Verification
 
 The locked rows and corners are in signoff/lomtide.limits.toml. signoff/lomtide.toml adds the benches,
-the layout key of lna_core, the planted buffer fault and rows of our own for the plan's rules.
+the layout key of lna_core, the model bench, the two planted circuit faults and rows of our own for
+the plan's rules.
 signoff/lomtide_core.toml (kind analog) checks the drawn core alone: DRC in the kit's KLayout deck and
 Magic, LVS in netgen, the extraction, the core's own HG supply current at tt, ss_hot and ff_cold, and
 the planted layout fault.
@@ -181,11 +187,16 @@ the planted layout fault.
 | core_idd | benches/core_idd.sp | lna_core alone with bench-side coils and loads: HG supply current |
 | bias_op | benches/bias_op.sp | the bias block alone: output currents, VCAS, VBB, mode levels, open-pin level; no row reads it, so `signoff run` skips it |
 | startup_open | benches/startup_open.sp | cold start with LOGAIN open; run by `make crossings` only |
+| model | model/fit.py (command) | the transistors' S-parameters, noise and stepped compression in both modes, the fit, then the compiled model: lg_iip3_dbm, hg_iip3_dbm, s21_error_db, NF of model and transistors, the bypass switch's clipping level, LG HD2 and HD3 at -12 dBm (doc/model.rst) |
+| two_tone | benches/two_tone.sp | the transistors' two-tone IIP3 in both modes; `make iip3` only |
+| noise_budget | benches/noise_budget.sp | HG noise factor by contributor at 2.45 GHz; `make noise-budget` only |
+| block_current | benches/block_current.sp | supply current of each block in both modes; no row reads it |
 
 | fault | patch | caught by |
 |---|---|---|
 | buffer sink ratio | tests/faults/buffer_sink_ratio.patch | hg_idd |
 | n-well ring around PW1 narrowed to 1.2 um | tests/faults/pw1_ring_narrow.patch | drc (nwell.6) |
+| lna_core's LOGAIN input tied to VSS at the top level | tests/faults/core_mode_tied_low.patch | lg_iip3 (model fitted with the slip) |
 
 ## CI time
 
