@@ -149,3 +149,12 @@ Node A closer to the switch's limit at ss_hot
 At ss_hot the off bypass switch carries 10 uA at 0.444 V, against 0.489 V at tt, and the 0 dBm level
 peaked at 0.362 V at node A, over the 0.8 margin. The first fit stopped there. Each level's node-A
 peak is now measured in its own window, and only the levels under the margin enter the fit.
+
+The model's low-gain intercept 6 dB over the transistors'
+----------------------------------------------------------
+
+With a3 fitted to the gain alone, the model read +9.4 dBm of low-gain IIP3 at tt, against +3.2 dBm
+from the transistors' two-tone run (make iip3). In low gain the output's phase moves by 2.5 degrees
+up to -10 dBm while its gain moves by 0.13 dB, so most of the third-order term is AM-PM, which IM3
+sees and the gain does not. a3 is now fitted as a complex number to the gain and the phase, and the
+model's real a3 takes its magnitude.

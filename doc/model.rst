@@ -48,15 +48,19 @@ extraction and the buffer, the coils and the top level are schematic. At each co
 - One transient of a 2.45 GHz tone stepped in level, from the operating point, with reltol = 1e-4 and
   steps of 20 ps at most. Each level settles for 20 ns and is measured over the next 49 cycles. High
   gain steps through -50, -45, -40, -36, -33, -30, -27 and -24 dBm, and low gain through -30, -24,
-  -18, -14, -12, -10, -7, -4, -2 and 0 dBm. a3 is fitted to the gain against the port's peak over the
-  lowest levels that a cubic follows within 0.02 dB rms (three at least), then xlim over every level
-  with a3 held.
+  -18, -14, -12 and -10 dBm, then in a second transient -7, -4, -2 and 0 dBm, which runs only while
+  the gain at -10 dBm lies within 1 dB of the lowest level's. a3 is fitted as a complex number to the
+  gain and phase of the output over the port against the port's peak, over the lowest levels that the
+  cubic follows within 0.02 dB rms (a radian counted as 8.69 dB, three levels at least). The model
+  takes its magnitude, with the sign of its real part, because IM3 follows the magnitude. xlim is then
+  fitted to the gain over every level with a3 held.
 - In low gain, a DC sweep pulls node A below ground and finds where the off bypass switch (its channel
   and both junctions) carries 10 uA. That is the clipping level, printed in volts at node A and as the
   incident power whose node-A peak reaches it. Levels whose node A peaks above 0.8 of it are left out
   of the fit, and the fit stops if fewer than three remain.
 
-Each mode has 12 parameters, counting the compression's scale, against 274 to 276 points.
+Each mode has 15 fitted parameters (the model's 12, the compression's complex scale and a3's imaginary
+part) against about 280 points.
 
 The compiled model is then simulated in ngspice at the same corner: S-parameters (s21_error_db is the
 worse mode's |S21| difference from the transistors at 2.45 GHz), .noise, the same stepped tone

@@ -5,8 +5,8 @@ from lomtide import MeasurementError
 POINTS_PER_CYCLE = 64
 
 
-def fundamental_amplitude(time, signal, frequency, start, cycles, points_per_cycle=POINTS_PER_CYCLE):
-    """Peak amplitude of the component at frequency over a whole number of cycles from start."""
+def fundamental_phasor(time, signal, frequency, start, cycles, points_per_cycle=POINTS_PER_CYCLE):
+    """Complex peak amplitude of the component at frequency over a whole number of cycles from start."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if cycles < 1 or int(cycles) != cycles:
@@ -24,4 +24,9 @@ def fundamental_amplitude(time, signal, frequency, start, cycles, points_per_cyc
     samples = np.interp(uniform, time, signal)
 
     phasor = np.exp(-2j * np.pi * frequency * (uniform - start))
-    return 2 * np.abs(np.sum(samples * phasor)) / count
+    return 2 * np.sum(samples * phasor) / count
+
+
+def fundamental_amplitude(time, signal, frequency, start, cycles, points_per_cycle=POINTS_PER_CYCLE):
+    """Peak amplitude of the component at frequency over a whole number of cycles from start."""
+    return np.abs(fundamental_phasor(time, signal, frequency, start, cycles, points_per_cycle))

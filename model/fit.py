@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lomtide import MeasurementError  # noqa: E402
-from lomtide.fourier import fundamental_amplitude  # noqa: E402
+from lomtide.fourier import fundamental_amplitude, fundamental_phasor  # noqa: E402
 from lomtide.iip3 import fit_iip3, read_two_tone  # noqa: E402
 from lomtide.noise import noise_figure_db  # noqa: E402
 from lomtide.results import check_log, print_figures, read_wrdata  # noqa: E402
@@ -48,7 +48,8 @@ MAX_STEP = 20e-12  # s
 RELTOL = 1e-4  # the gain moves by hundredths of a dB below -12 dBm in low gain
 CLIP_CURRENT = 10e-6  # A, channel and junctions of the off bypass switch
 CLIP_MARGIN = 0.8
-CUBIC_TOLERANCE = 0.02  # dB rms
+CUBIC_TOLERANCE = 0.02  # dB rms, a radian of phase counted as 8.69 dB
+DB_PER_NEPER = 20 / math.log(10)
 CUBIC_LEVELS = 3  # fewest levels a cubic is fitted over
 
 # MODEL TWO-TONE
@@ -276,7 +277,8 @@ def clip_voltage(folder):
 
 
 def tone_levels(folder, name, levels_dbm, node_a=True):
-    """EMF, port and output peak at each level, and with node_a the largest |V(A)| in its window."""
+    """One row a level: the level, the EMF's, port's and output's peak, the output's phase over the
+    port's (rad), and with node_a the largest |V(A)| in the window."""
     vectors = 4 if node_a else 3
     data = read_wrdata(folder / f"{name}.txt", vectors)
     time, source, port, output = data[:4]
@@ -284,7 +286,10 @@ def tone_levels(folder, name, levels_dbm, node_a=True):
     rows = []
     for index, level in enumerate(levels_dbm):
         start = index * hold + SETTLE
-        row = [level] + [fundamental_amplitude(time, wave, F0, start, WINDOW_CYCLES) for wave in (source, port, output)]
+        source_phasor, port_phasor, output_phasor = (
+            fundamental_phasor(time, wave, F0, start, WINDOW_CYCLES) for wave in (source, port, output)
+        )
+        row = [level, abs(source_phasor), abs(port_phasor), abs(output_phasor), np.angle(output_phasor / port_phasor)]
         if node_a:
             window = (time >= start) & (time <= start + WINDOW_CYCLES / F0)
             row.append(np.max(np.abs(data[4][window])))
@@ -414,46 +419,59 @@ def input_limit(a3, clip):
 
 
 def describing_gain(amplitude, a3, xlim, points=256):
-    """Fundamental gain of xl + a3 xl^3 for a cosine of each amplitude."""
+    """Fundamental gain of xl + a3 xl^3 for a cosine of each amplitude; a3 may be complex."""
     phase = 2 * np.pi * np.arange(points) / points
     x = np.outer(amplitude, np.cos(phase))
     limited = soft_limit(x, xlim)
-    y = limited + a3 * limited**3
-    return 2 * np.mean(y * np.cos(phase), axis=1) / amplitude
+    linear = 2 * np.mean(limited * np.cos(phase), axis=1) / amplitude
+    cubic = 2 * np.mean(limited**3 * np.cos(phase), axis=1) / amplitude
+    return linear + a3 * cubic
+
+
+def real_cubic(a3):
+    """The model's real a3: the complex one's magnitude, which sets IM3, with its real part's sign."""
+    return math.copysign(abs(a3), a3.real)
 
 
 def fit_cubic(port, gain, clip):
-    def residual(p):
-        a3 = p[1]
-        return 20 * np.log10(p[0] * describing_gain(port, a3, input_limit(a3, clip))) - 20 * np.log10(gain)
+    """Complex scale and a3 against the complex gain, so that AM-PM counts as well as AM-AM."""
 
-    result = least_squares(residual, [gain[0], 0.0], x_scale=[gain[0], 1.0])
+    def residual(p):
+        a3 = complex(p[2], p[3])
+        model = p[0] * np.exp(1j * p[1]) * describing_gain(port, a3, input_limit(real_cubic(a3), clip))
+        error = np.log(model / gain) * DB_PER_NEPER
+        return np.concatenate([error.real, error.imag])
+
+    start = [abs(gain[0]), np.angle(gain[0]), 0.0, 0.0]
+    result = least_squares(residual, start, x_scale=[abs(gain[0]), 1.0, 1.0, 1.0])
     if not result.success:
         raise MeasurementError(f"cubic fit failed: {result.message}")
-    return result.x, math.sqrt(np.mean(result.fun**2))
+    return result.x[0], complex(result.x[2], result.x[3]), math.sqrt(np.mean(result.fun**2))
 
 
 def fit_nonlinearity(levels, clip):
     """a3 and the input limit from the stepped compression, the output over the port voltage.
 
-    The top levels are dropped from the cubic while it misses them by more than CUBIC_TOLERANCE,
-    because the intercept is a property of the weakly nonlinear range. Low gain at tt expands by
-    0.2 dB up to -7 dBm and then compresses, which no single cubic follows, so the limit is then
-    fitted over every level with a3 held, to carry that compression.
+    Low gain's phase moves by 2.5 degrees by -10 dBm at tt while its gain moves by 0.13 dB, so a3 is
+    fitted as a complex number to the gain and phase, and the model takes its magnitude, which sets
+    IM3. The top levels are dropped from the cubic while it misses them by more than CUBIC_TOLERANCE,
+    because the intercept is a property of the weakly nonlinear range. The limit is then fitted to the
+    gain over every level with a3 held, to carry the compression at the top.
     """
-    port, output = levels[:, 2], levels[:, 3]
-    gain = output / port
+    port = levels[:, 2]
+    gain = levels[:, 3] / port * np.exp(1j * levels[:, 4])
     count = len(levels)
-    (scale, a3), rms = fit_cubic(port, gain, clip)
+    scale, a3, rms = fit_cubic(port, gain, clip)
     while rms > CUBIC_TOLERANCE and count > CUBIC_LEVELS:
         count -= 1
-        (scale, a3), rms = fit_cubic(port[:count], gain[:count], clip)
+        scale, a3, rms = fit_cubic(port[:count], gain[:count], clip)
+    a3 = real_cubic(a3)
 
     highest = input_limit(a3, clip)
     lowest = highest / 4
 
     def residual(p):
-        return 20 * np.log10(scale * describing_gain(port, a3, p[0])) - 20 * np.log10(gain)
+        return 20 * np.log10(scale * np.abs(describing_gain(port, a3, p[0])) / np.abs(gain))
 
     result = least_squares(residual, [highest], bounds=([lowest], [highest]))
     if not result.success:
@@ -483,7 +501,7 @@ def fit_mode(folder, mode, clip, report):
     gain, f0, q, _ = fit_transfer(frequency, s[:, 1, 0], partial)
 
     _, levels = stepped_levels(folder, mode)
-    below = levels[:, 4] <= CLIP_MARGIN * clip
+    below = levels[:, 5] <= CLIP_MARGIN * clip
     if np.count_nonzero(below) < CUBIC_LEVELS or not np.all(below[: np.count_nonzero(below)]):
         raise MeasurementError(f"{mode}: fewer than {CUBIC_LEVELS} levels keep node A under {CLIP_MARGIN} of {clip:.3f} V")
     a3, xlim, rms, top = fit_nonlinearity(levels[below], clip)
@@ -501,9 +519,10 @@ def fit_mode(folder, mode, clip, report):
         if not math.isfinite(value):
             raise MeasurementError(f"{mode} fit gave {name} = {value}")
 
-    # 2 x 51 for S11 and S22, 51 for |S21|, the levels and the noise points
-    points = 5 * len(frequency) + len(levels) + len(noise_frequency)
-    parameters = len(fields(ModeModel)) - 1 + 1  # xlim follows a3; the compression's scale is fitted too
+    # S11 and S22 complex and |S21| at each frequency, gain and phase at each level, NF at each point;
+    # the model's twelve, and the compression's complex scale and a3's imaginary part
+    points = 5 * len(frequency) + 2 * len(levels) + len(noise_frequency)
+    parameters = len(fields(ModeModel)) + 3
     if parameters >= points:
         raise MeasurementError(f"{mode}: {parameters} parameters for {points} points")
     if mode == "lg":
@@ -573,7 +592,7 @@ def output_dbm(peak):
 
 def write_compression(path, transistor, model):
     rows = ["pin_dbm transistor_gain_db model_gain_db"]
-    for (level, emf, _, out, _), (_, model_emf, _, model_out) in zip(transistor, model):
+    for (level, emf, _, out, *_), (_, model_emf, _, model_out, _) in zip(transistor, model):
         rows.append(
             f"{level:g} {output_dbm(out) - available_dbm(emf):.6f} {output_dbm(model_out) - available_dbm(model_emf):.6f}"
         )
@@ -645,7 +664,7 @@ def main():
         return 1
 
     # clipping referred to the input: the incident power whose port peak reaches the clip voltage
-    node_a_share = levels["lg"][0, 4] / levels["lg"][0, 1]
+    node_a_share = levels["lg"][0, 5] / levels["lg"][0, 1]
     report["lg_clip_dbm"] = float(available_dbm(clip / node_a_share))
     errors = {mode: abs(report[f"{mode}_model_s21_db"] - report[f"{mode}_s21_db"]) for mode in MODES}
     report["hg_s21_error_db"], report["lg_s21_error_db"] = errors["hg"], errors["lg"]

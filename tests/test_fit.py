@@ -43,11 +43,16 @@ def test_transfer_fit_recovers_band_pass():
     assert q == pytest.approx(1.9, rel=1e-4)
 
 
+def stepped(port, gain):
+    """Rows as tone_levels writes them, from a complex gain."""
+    return np.column_stack([np.arange(len(port)), 2 * port, port, np.abs(gain) * port, np.angle(gain)])
+
+
 def test_cubic_fit_recovers_a3_of_either_sign():
     port = 0.02 * 10 ** (np.arange(0, 24, 3) / 20)
     for a3 in (-2.0, 1.5):
         gain = 0.7 * fit.describing_gain(port, a3, fit.input_limit(a3, 0.49))
-        levels = np.column_stack([np.arange(len(port)), 2 * port, port, gain * port])
+        levels = stepped(port, gain)
         fitted, limit, rms, top = fit.fit_nonlinearity(levels, 0.49)
         assert fitted == pytest.approx(a3, rel=1e-3)
         assert limit == pytest.approx(fit.input_limit(a3, 0.49), rel=1e-3)
@@ -59,11 +64,19 @@ def test_cubic_fit_drops_levels_the_cubic_misses():
     port = 0.02 * 10 ** (np.arange(0, 24, 3) / 20)
     gain = fit.describing_gain(port, 1.5, 0.49)
     gain[-2:] *= 10 ** (-np.array([0.3, 1.2]) / 20)
-    levels = np.column_stack([np.arange(len(port)), 2 * port, port, gain * port])
-    fitted, limit, _, top = fit.fit_nonlinearity(levels, 0.49)
+    fitted, limit, _, top = fit.fit_nonlinearity(stepped(port, gain), 0.49)
     assert fitted == pytest.approx(1.5, rel=1e-3)
     assert limit < 0.49
     assert top == len(port) - 3
+
+
+def test_cubic_fit_takes_the_magnitude_of_a_complex_a3():
+    # gain up and phase moving, as in low gain: IM3 follows |a3|, not its real part
+    port = 0.02 * 10 ** (np.arange(0, 24, 3) / 20)
+    a3 = complex(1.4, 5.0)
+    gain = 0.3 * np.exp(0.4j) * fit.describing_gain(port, a3, 0.49)
+    fitted, *_ = fit.fit_nonlinearity(stepped(port, gain), 0.49)
+    assert fitted == pytest.approx(abs(a3), rel=1e-3)
 
 
 def test_describing_gain_of_a_small_cubic():
