@@ -21,7 +21,8 @@ With x = V(in, ref):
   w0 = 2 pi f0. Its two states are scaled by w0, so their currents stay in volts' range.
 - Zout = rout in parallel with cout, from out to ref.
 - The input noise is a voltage vnoise (V^2/Hz) in series with Zin and a current inoise (A^2/Hz) across
-  the input, both white. The input-referred density from a source Rs is Rs^2 (inoise + vnoise / |Zin|^2).
+  the input, both white. The input-referred density from a source Rs is
+  Rs^2 (inoise + vnoise / abs(Zin)^2).
 
 The model is unilateral, its S21 phase is not fitted, and it has no even-order term, no DC behaviour
 and no mode-change transient. Every bench carries 100 fF of pad at each port. The fit takes the pads
@@ -41,8 +42,8 @@ model/fit.py runs through signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so lna
 extraction and the buffer, the coils and the top level are schematic. At each corner, in each mode:
 
 - S-parameters from 2.2 to 2.7 GHz (51 points). rin, lin and cin are fitted by least squares to S11
-  with the pad taken off, rout and cout to S22, then gain, f0 and q to |S21| in dB. The low-gain input
-  is resistive and capacitive, so its lin runs to the 1 pH floor.
+  with the pad taken off, rout and cout to S22, then gain, f0 and q to abs(S21) in dB. The low-gain
+  input is resistive and capacitive, so its lin runs to the 1 pH floor.
 - .noise from 2.4 to 2.5 GHz (11 points), source and load noiseless. vnoise and inoise come from a
   non-negative least-squares fit of the input-referred density.
 - One transient of a 2.45 GHz tone stepped in level, from the operating point, with reltol = 1e-4 and
@@ -63,7 +64,7 @@ Each mode has 15 fitted parameters (the model's 12, the compression's complex sc
 part) against about 280 points.
 
 The compiled model is then simulated in ngspice at the same corner: S-parameters (s21_error_db is the
-worse mode's |S21| difference from the transistors at 2.45 GHz), .noise, the same stepped tone
+worse mode's abs(S21) difference from the transistors at 2.45 GHz), .noise, the same stepped tone
 (compression_<mode>.txt, beside the transistors' gain), and a two-tone test at 2.445 and 2.455 GHz.
 The two-tone runs eight levels 2.5 dB apart, the highest at 0.15 xlim or a tenth of the cubic's
 intercept at the port, whichever is lower, each over 200 ns after 50 ns of settling, with
@@ -71,3 +72,96 @@ reltol = 1e-6. Its table (two_tone_<mode>.txt) goes through the intercept fit of
 prints lg_iip3_dbm and hg_iip3_dbm.
 
 The bench exits non-zero when a run or a fit fails, and keeps nothing between runs.
+
+Figures
+-------
+
+From the model bench of ``.ci/run`` on a clean clone of commit 0fc88e0, with lna_core extracted.
+S21 and NF are at 2.45 GHz. The transistors' IIP3 comes from ``make iip3`` at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - HG S21, transistors / model (dB)
+     - 24.09 / 24.09
+     - 23.67 / 23.66
+     - 27.61 / 27.60
+     - 26.04 / 26.04
+     - 17.99 / 17.99
+   * - LG S21, transistors / model (dB)
+     - -10.91 / -10.91
+     - -13.64 / -13.64
+     - -6.58 / -6.58
+     - -3.47 / -3.47
+     - -14.60 / -14.60
+   * - s21_error_db, worse mode (dB)
+     - 0.0025
+     - 0.0022
+     - 0.0035
+     - 0.0018
+     - 0.0022
+   * - HG NF, transistors / model (dB)
+     - 2.704 / 2.705
+     - 3.658 / 3.659
+     - 1.912 / 1.912
+     - 1.663 / 1.664
+     - 3.796 / 3.797
+   * - LG NF, transistors / model (dB)
+     - 22.18 / 22.18
+     - 25.00 / 25.00
+     - 19.53 / 19.53
+     - 17.16 / 17.16
+     - 24.21 / 24.21
+   * - HG IIP3, model (dBm)
+     - -19.4
+     - -20.4
+     - -23.7
+     - -21.0
+     - -14.3
+   * - LG IIP3, model (dBm)
+     - +3.3
+     - +2.9
+     - +1.1
+     - +0.8
+     - +6.5
+   * - IIP3 at tt, transistors' two-tone, HG / LG (dBm)
+     - -19.5 / +3.2
+     - not run
+     - not run
+     - not run
+     - not run
+   * - a3, HG / LG (1/V^2)
+     - -840 / +5.19
+     - -1038 / +5.08
+     - -2194 / +8.15
+     - -1402 / -11.0
+     - -275 / -2.62
+   * - highest level in the cubic fit, HG / LG (dBm)
+     - -27 / -7
+     - -30 / -7
+     - -30 / -10
+     - -24 / -10
+     - -24 / -4
+   * - bypass switch clipping at node A (V)
+     - 0.489
+     - 0.444
+     - 0.533
+     - 0.513
+     - 0.441
+   * - clipping referred to the input (dBm)
+     - +3.2
+     - +1.8
+     - +3.7
+     - +4.4
+     - +2.6
+
+The S21 difference stays under 0.004 dB, far inside the specification's 0.5 dB, because the band-pass
+is fitted to abs(S21) over 2.2 to 2.7 GHz with 2.45 GHz near its middle. Over the fit band the model's
+abs(S21) stays within 0.03 dB of the transistors' in high gain at tt. Its S11 follows a series RLC, which
+misses the transistors' by up to 1.9 dB at 2.4 GHz in high gain at tt (-15.1 against -17.0 dB).

@@ -230,7 +230,7 @@ def plot_startup(bench, corner_names, path):
 
 def plot_model(bench, corner_names, iip3, path):
     figure, axes = new_figure(2)
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.85, bottom=0.15, wspace=0.3)
+    figure.subplots_adjust(left=0.12, right=0.98, top=0.85, bottom=0.15, wspace=0.38)
     gain_axis, tone_axis = axes
 
     for corner in bench.corners:

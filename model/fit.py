@@ -60,8 +60,6 @@ TWO_TONE_STEPS = 8
 TWO_TONE_STEP_DB = 2.5
 MODEL_RELTOL = 1e-6
 
-BOLTZMANN = 1.380649e-23
-
 
 @dataclass
 class ModeModel:

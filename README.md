@@ -25,17 +25,18 @@ the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2a788eb (`signoff run` on each
-configuration in signoff/). The runs of fdd0ce1 (the same circuit) and 37b72e9 (the same merged
-geometry, guard rings drawn as strips) gave the same values. lna_core is simulated from its Magic extraction (289 MOS devices and
-2393 fF of wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate
-and PW1 well estimates, and the wire loads of the routes outside the core) are schematic. signoff
-prints every row as "met on the schematic" because part of the circuit is schematic. The corners are
-the five locked ones: tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high),
-ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives low). Mismatch rows
-run 30 fixed-seed samples at tt. The verdict was SIGNOFF OPEN on signoff/lomtide.toml: the two model
-rows are not measured because the Verilog-A model is not built yet, and they stand in signoff/pending.
-signoff/lomtide_core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, its row and its fault).
+The figures below come from `.ci/run` on a clean clone of commit 0fc88e0 (`signoff run` on each
+configuration in signoff/). The circuit is that of 2a788eb and 37b72e9, whose CI runs gave the same
+transistor figures. lna_core is simulated from its Magic extraction (289 MOS devices and 2393 fF of
+wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate and PW1
+well estimates, and the wire loads of the routes outside the core) are schematic. signoff prints every
+row as "met on the schematic" because part of the circuit is schematic. The two model rows judge the
+Verilog-A model (model/lomtide.va), fitted at each corner to that same circuit by the model bench. The
+corners are the five locked ones: tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C,
+passives high), ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives low).
+Mismatch rows run 30 fixed-seed samples at tt. Both configurations ended in SIGNOFF PASS:
+signoff/lomtide.toml (30 of 30 rows, 2 of 2 faults) and signoff/lomtide_core.toml (DRC, LVS,
+extraction, its row and its fault). The datasheet is doc/datasheet.rst.
 
 | row | limit | tt | worst | where | unit | from |
 |---|---|---|---|---|---|---|
@@ -49,8 +50,8 @@ signoff/lomtide_core.toml ended in SIGNOFF PASS (DRC, LVS, extraction, its row a
 | lg_k | at least 1 | 4.61e+05 | 1.88e+05 | ff_cold |  | extracted core |
 | lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  | extracted core |
 | lg_idd | at most 7 | 6.26 | 6.26 | tt | mA | extracted core |
-| lg_iip3 | at least -6 | - | - | not built yet | dBm | model (not built) |
-| model_s21 | at most 0.5 | - | - | not built yet | dB | model (not built) |
+| lg_iip3 | at least -6 | 3.32 | 0.774 | ff_cold | dBm | model |
+| model_s21 | at most 0.5 | 0.0025 | 0.0035 | ss_cold | dB | model |
 | func_tt | at least 13 | 23.5 | 23.5 | tt | dB | extracted core |
 | func | at least 13 | 23.5 | 17.5 | ff_hot | dB | extracted core |
 | hg_startup | at most 5 | 1.17 | 1.61 | ss_cold | us | extracted core |
@@ -108,8 +109,15 @@ Other figures of the same run, with no limit of their own:
 | LG supply current (mA) | 6.26 | 5.98 | 6.02 | 6.88 | 6.54 |
 | PW1 in HG (V) | 0.203 | 0.232 | 0.216 | 0.172 | 0.181 |
 
+| HG IIP3, model (dBm) | -19.4 | -20.4 | -23.7 | -21.0 | -14.3 |
+| LG IIP3, model (dBm) | 3.32 | 2.85 | 1.05 | 0.77 | 6.53 |
+| LG HD2 at -12 dBm, transistors (dBc) | -14.1 | -16.4 | -12.4 | -11.3 | -15.9 |
+| bypass switch clipping at node A (V) | 0.489 | 0.444 | 0.533 | 0.513 | 0.441 |
+
 The LG compression figures are transistor transients, not the specification's IIP3, which is judged
-on the model. A negative drop is a small gain expansion. The crossings (the passives turned against
+on the model. A negative drop is a small gain expansion. The transistors' two-tone test at tt
+(`make iip3` on the sources of 8dd1c2a) gave an IIP3 of -19.5 dBm in HG and +3.2 dBm in LG, beside
+the model's -19.4 and +3.3 dBm. The crossings (the passives turned against
 the transistors, and a cold start with LOGAIN open) are in doc/crossings.rst.
 
 ## Pins
@@ -141,8 +149,10 @@ and doc/lna_core.png shows it (`make picture`).
 
 ![lna_core](doc/lna_core.png)
 
-Design notes are in doc/: the review table (design_review.rst), the failures met on the way
-(failures.rst), the layout (lna_core.rst) and the crossings (crossings.rst).
+Design notes are in doc/: the datasheet (datasheet.rst, with its plots in doc/plots, made by
+doc/plots.py from the CI run's folders), the Verilog-A model and its fit (model.rst), the review table
+(design_review.rst), the failures met on the way (failures.rst), the layout (lna_core.rst) and the
+crossings (crossings.rst).
 
 ## Use
 
@@ -200,19 +210,23 @@ the planted layout fault.
 
 ## CI time
 
-The CI run of commit 2a788eb took 8 min 10 s of wall time on 8 cores (52 min of CPU). The times below
-are the wall time of each ngspice run with its measurement, read from the run folders' file times while
-eight runs shared the cores.
+The CI run of commit 0fc88e0 took 20 min 44 s of wall time on 8 cores (109 min of CPU). The spec check
+of signoff/lomtide.toml took 587 s and its faults check 597 s, one after the other. The times below are
+the wall time of each run with its measurement, read from the run folders' file times while up to eight
+runs shared the cores.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 5 corners + 30 samples | 3.5 | 122 |
-| noise | 5 corners + 30 samples | 1.7 | 60 |
-| startup | 5 corners + 30 samples | 42 | 1473 |
-| tran | 5 corners | 272 | 1358 |
-| core_idd | 3 corners | 7 | 20 |
-| buffer fault (startup at tt for hg_idd) | 1 | 37 | 37 |
-| layout fault (DRC of the patched core) | 1 | 14 | 14 |
+| sparam | 5 corners + 30 samples | 3.8 | 135 |
+| noise | 5 corners + 30 samples | 1.9 | 66 |
+| startup | 5 corners + 30 samples | 38 | 1320 |
+| tran | 5 corners | 255 | 1274 |
+| model | 5 corners | 350 (445 at ss_cold) | 1750 |
+| core_idd | 3 corners | 5 | 15 |
+| buffer fault (startup at tt for hg_idd) | 1 | 39 | 39 |
+| model fault (model bench at every corner for lg_iip3) | 5 | 378 (469 at ff_cold) | 1892 |
+| layout fault (DRC of the patched core) | 1 | 11 | 11 |
 
-DRC, LVS and the extraction of lna_core take 10, 5 and 5 s. pytest takes 5 s, the layout 3 s and the
-gm/ID tables about 10 s.
+The model bench's minutes (12) come from a timed `signoff sim` at ss_hot on the extracted core, 4.1 min
+beside three other runs. DRC, LVS and the extraction of lna_core take 8, 4 and 4 s. pytest takes 22 s,
+the layout 3 s and the gm/ID tables about 10 s.
