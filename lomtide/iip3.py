@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,9 +6,17 @@ from pathlib import Path
 import numpy as np
 
 from lomtide import MeasurementError
+from lomtide.results import parse_row
 
 HEADER = ("pin_dbm", "fund_dbm", "im3_dbm")
 MIN_LEVELS = 3
+
+# TWO-TONE MEASUREMENT
+TONES = (2.445e9, 2.455e9)  # Hz
+PRODUCTS = (2.435e9, 2.465e9)  # Hz, 2 f1 - f2 and 2 f2 - f1
+WINDOW = 200e-9  # s, whole cycles of all four frequencies
+WINDOW_SAMPLES = 32000  # 6.25 ps apart
+LOAD_RESISTANCE = 50.0  # ohm
 
 # The slope between neighbouring levels must lie this close to 1 (fundamental) and 3 (IM3) for both
 # levels to count. IM3 gets more room because it sits nearest the Fourier floor of a transient.
@@ -20,6 +27,39 @@ STEP_TOLERANCE_IM3 = 0.3  # dB/dB
 # the fit averages out noise that a single step does not, so a run that drifts as a whole is refused.
 FIT_TOLERANCE_FUND = 0.05  # dB/dB
 FIT_TOLERANCE_IM3 = 0.15  # dB/dB
+
+
+def power_dbm(amplitude, resistance=LOAD_RESISTANCE):
+    return 10 * np.log10(np.asarray(amplitude) ** 2 / (2 * resistance) / 1e-3)
+
+
+def tone_amplitudes(spline, frequencies, start):
+    """Peak amplitude of each frequency over the two-tone window from start, each a whole number of cycles.
+
+    A straight line between samples loses sinc^2(f h) of every tone, 0.4 dB at 50 ps steps, and the
+    intercept moves by as much, so the samples come from a cubic spline of the waveform instead.
+    """
+    for frequency in frequencies:
+        cycles = WINDOW * frequency
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise MeasurementError(f"{WINDOW:g} s holds no whole number of cycles at {frequency:g} Hz")
+    low, high = spline.x[0], spline.x[-1]
+    slack = 1e-6 * WINDOW
+    if start < low - slack or start + WINDOW > high + slack:
+        raise MeasurementError(f"window {start:g} to {start + WINDOW:g} s lies outside the data ({low:g} to {high:g} s)")
+    uniform = start + np.arange(WINDOW_SAMPLES) * (WINDOW / WINDOW_SAMPLES)
+    samples = spline(uniform)
+    return [
+        2 * np.abs(np.sum(samples * np.exp(-2j * np.pi * frequency * (uniform - start)))) / WINDOW_SAMPLES
+        for frequency in frequencies
+    ]
+
+
+def output_row(spline, start):
+    """Output power of a tone (mean of both) and of IM3 (the larger product), dBm, over one window."""
+    fund = power_dbm(np.array(tone_amplitudes(spline, TONES, start)))
+    im3 = power_dbm(np.array(tone_amplitudes(spline, PRODUCTS, start)))
+    return np.mean(fund), np.max(im3)
 
 
 @dataclass(frozen=True)
@@ -53,13 +93,7 @@ def read_two_tone(path):
             continue
         if len(tokens) != len(HEADER):
             raise MeasurementError(f"{path}:{number}: {len(tokens)} values, a row has {len(HEADER)}")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
+        rows.append(parse_row(path, number, line))
 
     if len(rows) < MIN_LEVELS:
         raise MeasurementError(f"{path}: {len(rows)} levels, at least {MIN_LEVELS} needed")

@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 from lomtide import MeasurementError
 from lomtide.budget import budget_table, device_densities, group_devices, read_core, read_named_row
 from lomtide.fourier import fundamental_amplitude
-from lomtide.iip3 import fit_iip3
+from lomtide.iip3 import TONES, fit_iip3, output_row, power_dbm, tone_amplitudes
 from lomtide.noise import BOLTZMANN, SOURCE_RESISTANCE, T0, noise_figure_db
 from lomtide.results import check_log, print_figures, read_wrdata
 from lomtide.sparam import (
@@ -43,14 +43,9 @@ TONE_WINDOWS = {  # figure: start of its window, s
 }
 
 # TWO-TONE
-TWO_TONE_TONES = (2.445e9, 2.455e9)  # Hz
-TWO_TONE_PRODUCTS = (2.435e9, 2.465e9)  # Hz, 2 f1 - f2 and 2 f2 - f1
 TWO_TONE_LEVELS = 8
 TWO_TONE_DWELL = 300e-9  # s
-TWO_TONE_SETTLE = 100e-9  # s
-TWO_TONE_WINDOW = 200e-9  # s, whole cycles of all four frequencies
-TWO_TONE_SAMPLES = 32000  # 6.25 ps apart
-LOAD_RESISTANCE = 50.0  # ohm
+TWO_TONE_SETTLE = 100e-9  # s, then the window of lomtide.iip3
 NODE_A_LIMIT = 0.55  # V, where the off bypass switch's drain junction starts to conduct
 
 # NOISE BUDGET
@@ -153,45 +148,17 @@ def tran(folder):
     return figures
 
 
-def power_dbm(amplitude, resistance=LOAD_RESISTANCE):
-    return 10 * np.log10(amplitude**2 / (2 * resistance) / 1e-3)
-
-
-def tone_amplitudes(spline, frequencies, start):
-    """Peak amplitude of each frequency over the two-tone window from start, each a whole number of cycles."""
-    for frequency in frequencies:
-        cycles = TWO_TONE_WINDOW * frequency
-        if abs(cycles - round(cycles)) > 1e-6:
-            raise MeasurementError(f"{TWO_TONE_WINDOW:g} s holds no whole number of cycles at {frequency:g} Hz")
-    low, high = spline.x[0], spline.x[-1]
-    slack = 1e-6 * TWO_TONE_WINDOW
-    if start < low - slack or start + TWO_TONE_WINDOW > high + slack:
-        raise MeasurementError(
-            f"window {start:g} to {start + TWO_TONE_WINDOW:g} s lies outside the data ({low:g} to {high:g} s)"
-        )
-    uniform = start + np.arange(TWO_TONE_SAMPLES) * (TWO_TONE_WINDOW / TWO_TONE_SAMPLES)
-    samples = spline(uniform)
-    return [
-        2 * np.abs(np.sum(samples * np.exp(-2j * np.pi * frequency * (uniform - start)))) / TWO_TONE_SAMPLES
-        for frequency in frequencies
-    ]
-
-
 def two_tone_table(time, incident, output):
     """pin, fund and im3 in dBm per tone, one row a level."""
-    # A straight line between samples loses sinc^2(f h) of every tone, 0.4 dB at 50 ps steps, and the
-    # intercept moves by as much, so the samples are joined by a cubic spline instead.
     incident = CubicSpline(time, incident)
     output = CubicSpline(time, output)
     rows = []
     for level in range(TWO_TONE_LEVELS):
         start = level * TWO_TONE_DWELL + TWO_TONE_SETTLE
-        pin = power_dbm(np.array(tone_amplitudes(incident, TWO_TONE_TONES, start)))
-        fund = power_dbm(np.array(tone_amplitudes(output, TWO_TONE_TONES, start)))
-        im3 = power_dbm(np.array(tone_amplitudes(output, TWO_TONE_PRODUCTS, start)))
+        pin = power_dbm(np.array(tone_amplitudes(incident, TONES, start)))
         if abs(pin[0] - pin[1]) > 0.01:
             raise MeasurementError(f"level {level + 1}: incident tones differ by {abs(pin[0] - pin[1]):.3f} dB")
-        rows.append((np.mean(pin), np.mean(fund), np.max(im3)))
+        rows.append((np.mean(pin), *output_row(output, start)))
     return np.array(rows)
 
 

@@ -18,6 +18,17 @@ TRANSIENT_OP_MARKERS = (
 ERROR_MARKERS = ("simulation(s) aborted", "doAnalyses", "timestep too small")
 
 
+def parse_row(path, number, line):
+    """The numbers of one line of a result file; path and number only name it in an error."""
+    try:
+        values = [float(token) for token in line.split()]
+    except ValueError:
+        raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}:{number}: NaN or infinite value")
+    return values
+
+
 def read_wrdata(path, vectors):
     """Return the scale and each vector of an ngspice wrdata file as arrays."""
     path = Path(path)
@@ -26,16 +37,8 @@ def read_wrdata(path, vectors):
 
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
+        if line.split():
+            rows.append(parse_row(path, number, line))
 
     if not rows:
         raise MeasurementError(f"{path}: empty")

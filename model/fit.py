@@ -6,6 +6,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares, nnls
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from lomtide import MeasurementError  # noqa: E402
 from lomtide.fourier import fundamental_amplitude, fundamental_phasor  # noqa: E402
-from lomtide.iip3 import fit_iip3, read_two_tone  # noqa: E402
+from lomtide.iip3 import TONES, WINDOW, fit_iip3, output_row, power_dbm, read_two_tone  # noqa: E402
 from lomtide.noise import noise_figure_db  # noqa: E402
 from lomtide.results import check_log, print_figures, read_wrdata  # noqa: E402
 from lomtide.sparam import check_port_order, read_touchstone  # noqa: E402
@@ -53,9 +54,8 @@ DB_PER_NEPER = 20 / math.log(10)
 CUBIC_LEVELS = 3  # fewest levels a cubic is fitted over
 
 # MODEL TWO-TONE
-TONES = (2.445e9, 2.455e9)  # Hz
+# the tones and the 200 ns window of lomtide.iip3
 TWO_TONE_SETTLE = 50e-9
-TWO_TONE_WINDOW = 200e-9  # whole cycles of both tones and both IM3 products
 TWO_TONE_STEPS = 8
 TWO_TONE_STEP_DB = 2.5
 MODEL_RELTOL = 1e-6
@@ -584,15 +584,11 @@ def available_dbm(emf):
     return 10 * np.log10(np.asarray(emf) ** 2 / (8 * Z0) / 1e-3)
 
 
-def output_dbm(peak):
-    return 10 * np.log10(np.asarray(peak) ** 2 / (2 * Z0) / 1e-3)
-
-
 def write_compression(path, transistor, model):
     rows = ["pin_dbm transistor_gain_db model_gain_db"]
     for (level, emf, _, out, *_), (_, model_emf, _, model_out, _) in zip(transistor, model):
         rows.append(
-            f"{level:g} {output_dbm(out) - available_dbm(emf):.6f} {output_dbm(model_out) - available_dbm(model_emf):.6f}"
+            f"{level:g} {power_dbm(out) - available_dbm(emf):.6f} {power_dbm(model_out) - available_dbm(model_emf):.6f}"
         )
     path.write_text("\n".join(rows) + "\n")
 
@@ -607,7 +603,7 @@ def two_tone(folder, card, mode, model):
     levels = [top_dbm - TWO_TONE_STEP_DB * step for step in reversed(range(TWO_TONE_STEPS))]
 
     dut = f"NLNA rfin rfout 0 lomtide_lna logain={int(mode == 'lg')}"
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    stop = TWO_TONE_SETTLE + WINDOW
     rows = ["pin_dbm fund_dbm im3_dbm"]
     for index, level in enumerate(levels):
         emf = 2 * math.sqrt(2 * Z0 * 1e-3 * 10 ** (level / 10))
@@ -628,13 +624,7 @@ def two_tone(folder, card, mode, model):
             f"tran 1p {stop:.4e} 0 4p\nwrdata {name}.txt v(rfout)",
         ))
         time, output = read_wrdata(folder / f"{name}.txt", 1)
-        spacing = TONES[1] - TONES[0]
-        tone = [
-            fundamental_amplitude(time, output, frequency, TWO_TONE_SETTLE, round(frequency * TWO_TONE_WINDOW), 128)
-            for frequency in (TONES[0], TONES[1], TONES[0] - spacing, TONES[1] + spacing)
-        ]
-        fund = output_dbm(math.sqrt((tone[0] ** 2 + tone[1] ** 2) / 2))
-        im3 = output_dbm(max(tone[2], tone[3]))
+        fund, im3 = output_row(CubicSpline(time, output), TWO_TONE_SETTLE)
         rows.append(f"{level:.4f} {fund:.6f} {im3:.6f}")
     (folder / f"two_tone_{mode}.txt").write_text("\n".join(rows) + "\n")
 

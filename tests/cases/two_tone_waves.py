@@ -1,7 +1,8 @@
 # Stepped two-tone waves through a known cubic, in the layout of the two_tone bench's wrdata files
 import numpy as np
 
-from lomtide.post import TWO_TONE_DWELL, TWO_TONE_LEVELS, TWO_TONE_TONES
+from lomtide.iip3 import TONES
+from lomtide.post import TWO_TONE_DWELL, TWO_TONE_LEVELS
 
 STEP = 50e-12  # s, coarser than the deck's 25 ps
 RAMP = 1e-9  # s, edge of each level step
@@ -39,7 +40,7 @@ def staircase(time, mode):
 def waves(mode, node_a_gain=NODE_A_GAIN):
     time = np.arange(round(TWO_TONE_LEVELS * TWO_TONE_DWELL / STEP) + 1) * STEP
     amplitude = staircase(time, mode)
-    incident = sum(amplitude * np.sin(2 * np.pi * tone * time) for tone in TWO_TONE_TONES)
+    incident = sum(amplitude * np.sin(2 * np.pi * tone * time) for tone in TONES)
     a1, a3 = CUBIC[mode]
     output = a1 * incident + a3 * incident**3
     return time, incident, output, node_a_gain * incident
