@@ -79,7 +79,7 @@ expects a steady gain.
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit 0fc88e0 (``signoff run
+Every figure below comes from ``.ci/run`` on a clean clone of commit 440d3ed (``signoff run
 signoff/lomtide.toml``), unless the row says otherwise. "Extracted core" means lna_core from its Magic
 extraction with the buffer, the coils and the top level as schematic. "Model" means the Verilog-A model
 fitted at that corner from the same circuit (doc/model.rst). Mismatch rows take 30 fixed-seed samples at
@@ -157,7 +157,7 @@ ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives
      - extracted core
    * - lg_iip3, LG IIP3 at 2.45 GHz
      - at least -6 dBm
-     - +3.32
+     - +3.34
      - +0.77
      - ff_cold
      - model
@@ -501,7 +501,7 @@ The transistors' two-tone test at tt (``make iip3``) gave:
 
 In low gain at tt the transistors' gain rises by 0.2 dB up to -7 dBm and their phase moves by 2.5
 degrees by -10 dBm (the model bench's stepped tone), so most of the third-order term shows as AM-PM. The model's real cubic takes the
-magnitude of the complex a3 fitted to gain and phase. That puts its intercept within 0.11 dB of the
+magnitude of the complex a3 fitted to gain and phase. That puts its intercept within 0.12 dB of the
 transistors' two-tone figure at tt in both modes. The price is the model's single-tone gain, which
 departs from the transistors' by up to 0.5 dB between -14 and -4 dBm at tt, and by 2.6 dB at 0 dBm at
 ff_hot, where its a3 is negative (the plot below and compression_lg.txt).
@@ -556,7 +556,7 @@ S-parameters
    :width: 500
 
 The plots come from the run folders of the same CI run, drawn by doc/plots.py, and each caption names
-its folder (build/ci-0fc88e0, a copy of the clone's build/signoff without its waveform files).
+its folder (build/ci-440d3ed, a copy of the clone's build/signoff without its waveform files).
 
 Touchstone files of the whole IP in both modes at every corner are built by ``make views`` into
 build/views. They hold the 100 fF pad capacitance at each port that every bench carries.
@@ -567,7 +567,7 @@ Behavioural model
 model/lomtide.va is a two-port of the whole IP with one parameter set per mode, chosen by the instance
 parameter ``logain``. The CI run fits it at every corner and leaves each corner's card in its run
 folder. doc/model.rst gives its equations, the fit and its figures at every corner against the
-transistors: S21 within 0.004 dB, NF within 0.002 dB, and the IIP3 at tt within 0.11 dB of the
+transistors: S21 within 0.004 dB, NF within 0.002 dB, and the IIP3 at tt within 0.12 dB of the
 transistors' two-tone test in both modes.
 
 Not run

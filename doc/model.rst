@@ -76,7 +76,7 @@ The bench exits non-zero when a run or a fit fails, and keeps nothing between ru
 Figures
 -------
 
-From the model bench of ``.ci/run`` on a clean clone of commit 0fc88e0, with lna_core extracted.
+From the model bench of ``.ci/run`` on a clean clone of commit 440d3ed, with lna_core extracted.
 S21 and NF are at 2.45 GHz. The transistors' IIP3 comes from ``make iip3`` at tt only.
 
 .. list-table::

@@ -25,7 +25,7 @@ the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0fc88e0 (`signoff run` on each
+The figures below come from `.ci/run` on a clean clone of commit 440d3ed (`signoff run` on each
 configuration in signoff/). The circuit is that of 2a788eb and 37b72e9, whose CI runs gave the same
 transistor figures. lna_core is simulated from its Magic extraction (289 MOS devices and 2393 fF of
 wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate and PW1
@@ -50,7 +50,7 @@ extraction, its row and its fault). The datasheet is doc/datasheet.rst.
 | lg_k | at least 1 | 4.61e+05 | 1.88e+05 | ff_cold |  | extracted core |
 | lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  | extracted core |
 | lg_idd | at most 7 | 6.26 | 6.26 | tt | mA | extracted core |
-| lg_iip3 | at least -6 | 3.32 | 0.774 | ff_cold | dBm | model |
+| lg_iip3 | at least -6 | 3.34 | 0.770 | ff_cold | dBm | model |
 | model_s21 | at most 0.5 | 0.0025 | 0.0035 | ss_cold | dB | model |
 | func_tt | at least 13 | 23.5 | 23.5 | tt | dB | extracted core |
 | func | at least 13 | 23.5 | 17.5 | ff_hot | dB | extracted core |
@@ -110,7 +110,7 @@ Other figures of the same run, with no limit of their own:
 | PW1 in HG (V) | 0.203 | 0.232 | 0.216 | 0.172 | 0.181 |
 
 | HG IIP3, model (dBm) | -19.4 | -20.4 | -23.7 | -21.0 | -14.3 |
-| LG IIP3, model (dBm) | 3.32 | 2.85 | 1.05 | 0.77 | 6.53 |
+| LG IIP3, model (dBm) | 3.34 | 2.87 | 1.07 | 0.77 | 6.49 |
 | LG HD2 at -12 dBm, transistors (dBc) | -14.1 | -16.4 | -12.4 | -11.3 | -15.9 |
 | bypass switch clipping at node A (V) | 0.489 | 0.444 | 0.533 | 0.513 | 0.441 |
 
@@ -210,23 +210,24 @@ the planted layout fault.
 
 ## CI time
 
-The CI run of commit 0fc88e0 took 20 min 44 s of wall time on 8 cores (109 min of CPU). The spec check
-of signoff/lomtide.toml took 587 s and its faults check 597 s, one after the other. The times below are
+The CI run of commit 440d3ed took 16 min 44 s of wall time on 8 cores (86 min of CPU). The spec check
+of signoff/lomtide.toml took 473 s and its faults check 475 s, one after the other. The times below are
 the wall time of each run with its measurement, read from the run folders' file times while up to eight
 runs shared the cores.
 
 | bench | runs | s per run | s in all |
 |---|---|---|---|
-| sparam | 5 corners + 30 samples | 3.8 | 135 |
-| noise | 5 corners + 30 samples | 1.9 | 66 |
-| startup | 5 corners + 30 samples | 38 | 1320 |
-| tran | 5 corners | 255 | 1274 |
-| model | 5 corners | 350 (445 at ss_cold) | 1750 |
-| core_idd | 3 corners | 5 | 15 |
-| buffer fault (startup at tt for hg_idd) | 1 | 39 | 39 |
-| model fault (model bench at every corner for lg_iip3) | 5 | 378 (469 at ff_cold) | 1892 |
+| sparam | 5 corners + 30 samples | 3.1 | 109 |
+| noise | 5 corners + 30 samples | 1.5 | 54 |
+| startup | 5 corners + 30 samples | 32 | 1117 |
+| tran | 5 corners | 191 | 957 |
+| model | 5 corners | 271 (318 at ss_cold) | 1356 |
+| core_idd | 3 corners | 5 | 14 |
+| buffer fault (startup at tt for hg_idd) | 1 | 30 | 30 |
+| model fault (model bench at every corner for lg_iip3) | 5 | 289 (352 at ff_cold) | 1444 |
 | layout fault (DRC of the patched core) | 1 | 11 | 11 |
 
 The model bench's minutes (12) come from a timed `signoff sim` at ss_hot on the extracted core, 4.1 min
-beside three other runs. DRC, LVS and the extraction of lna_core take 8, 4 and 4 s. pytest takes 22 s,
-the layout 3 s and the gm/ID tables about 10 s.
+beside three other runs; the slowest model run of an earlier CI run (0fc88e0, 20 min 44 s in all) took
+445 s. DRC, LVS and the extraction of lna_core take 8, 4 and 4 s. pytest takes 20 s, the layout 3 s and
+the gm/ID tables about 10 s.
