@@ -57,6 +57,10 @@ NWELL_NDIFF = 0.34
 NPC = 0.1
 
 
+# GDS property that names the schematic instance of each gate finger, read back by layout.measure
+INSTANCE_PROPERTY = 1
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -185,6 +189,26 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
     return box(cell, "met1", x0, y0, x1, y1)
 
 
+def tag_fingers(cell, instance):
+    """Name the schematic instance ("SUBCKT/INSTANCE", or "dummy") on every poly box of cell that
+    crosses one of its diffusion boxes, so that layout.measure can find each device's fingers."""
+    diffusions = [polygon.bounding_box() for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == LAYERS["diff"]]
+    tagged = 0
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != LAYERS["poly"]:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        for (dx0, dy0), (dx1, dy1) in diffusions:
+            across = x0 >= dx0 and x1 <= dx1 and y0 < dy0 and y1 > dy1
+            along = y0 >= dy0 and y1 <= dy1 and x0 < dx0 and x1 > dx1
+            if across or along:
+                polygon.set_gds_property(INSTANCE_PROPERTY, instance)
+                tagged += 1
+                break
+    return tagged
+
+
 class Device:
     """A device cell with its terminal shapes, in the cell's own coordinates."""
 
@@ -205,13 +229,14 @@ class Mos(Device):
                 "fingers": self.fingers, "diff": [self.diff]}
 
 
-def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None):
+def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None, instance=None):
     """Draw an nfet_01v8 (kind 'n') or pfet_01v8 ('p') of fingers x width / length.
 
     Sources sit left of the first finger and alternate with drains. Every finger's poly runs into a
     poly bar at the top, and at the bottom too when ends is 2, with contacts along the bar up to a
     metal-1 bar. Source and drain stripes rise on metal 1 to metal-2 straps across the diffusion.
-    pfets come without their n-well, which the block draws around its devices.
+    pfets come without their n-well, which the block draws around its devices. instance, when given,
+    names the schematic instance on every finger (tag_fingers).
     """
     cell = gdstk.Cell(name)
     column = LICON
@@ -275,6 +300,9 @@ def mos(name, kind, width, length, fingers, ends=2, dummies=False, straps=None):
     if dummies:
         for x in (diff.x0 - POLY_DIFF - 0.02 - length, diff.x1 + POLY_DIFF + 0.02):
             box(cell, "poly", x, fingers_drawn[0].y0, x + length, fingers_drawn[0].y1)
+
+    if instance is not None:
+        tag_fingers(cell, instance)
 
     result = Mos(cell, {})
     result.fingers = fingers_drawn
