@@ -57,8 +57,11 @@ NWELL_NDIFF = 0.34
 NPC = 0.1
 
 
-# GDS property that names the schematic instance of each gate finger, read back by layout.measure
+# GDS properties read back by layout.measure: the schematic instance of each gate finger, and the
+# step of a current path ("PATH:step:x" on metal boxes that carry it along x or y, "PATH:step" on cuts)
 INSTANCE_PROPERTY = 1
+PATH_PROPERTY = 2
+CUT_LAYERS = ("licon", "mcon", "via1", "via2", "via3")
 
 
 def snap(value):
@@ -187,6 +190,24 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
     box(cell, "li", x0, y0, x1, y1)
     cuts(cell, "mcon", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.17, 0.19)
     return box(cell, "met1", x0, y0, x1, y1)
+
+
+def path_box(cell, layer, x0, y0, x1, y1, path, step, direction):
+    """A metal box that carries path's current along direction ('x' or 'y') at step."""
+    shape = box(cell, layer, x0, y0, x1, y1)
+    cell.polygons[-1].set_gds_property(PATH_PROPERTY, f"{path}:{step}:{direction}")
+    return shape
+
+
+def path_via(cell, x0, y0, x1, y1, bottom, top, path, step):
+    """A via stack whose cuts carry path's current at step, each cut layer in series."""
+    first = len(cell.polygons)
+    shape = via(cell, x0, y0, x1, y1, bottom, top)
+    cut_layers = {LAYERS[name] for name in CUT_LAYERS}
+    for polygon in cell.polygons[first:]:
+        if (polygon.layer, polygon.datatype) in cut_layers:
+            polygon.set_gds_property(PATH_PROPERTY, f"{path}:{step}")
+    return shape
 
 
 def tag_fingers(cell, instance):
