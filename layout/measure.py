@@ -8,6 +8,7 @@ import gdstk
 from layout import draw
 
 GATE_CELL = "lna_m1"
+GATE_INSTANCE = "lna_stage1/XM1"
 WELL_CELL = "lna_stage1"
 RCP1_HIGH = 213.88  # ohm, one poly contact with the passives high
 PW_DNW_AREA = 0.3824  # fF/um2, the kit's pw2dn junction at zero bias
@@ -56,15 +57,23 @@ def _cell(library, name):
 def gate(path):
     """M1's fingers and gate contacts as drawn: fingers, finger width and length, contacts on each bar.
 
-    Raises LayoutError when a finger's poly does not reach a contacted poly bar at both ends.
+    M1's fingers are the poly boxes of cell lna_m1 tagged with its instance; the cell may hold its
+    replica and dummies on the same diffusion. Raises LayoutError when a finger's poly does not reach
+    a contacted poly bar at both ends.
     """
     cell = _cell(_read(path), GATE_CELL)
-    diffusions = _rects(cell, "diff")
+    tagged = [polygon for polygon in cell.polygons
+              if (polygon.layer, polygon.datatype) == draw.LAYERS["poly"]
+              and (polygon.get_gds_property(draw.INSTANCE_PROPERTY) or "").rstrip("\x00") == GATE_INSTANCE]
+    if not tagged:
+        raise LayoutError(f"{GATE_CELL}: no finger tagged {GATE_INSTANCE}")
+    first = draw.Rect("poly", *tagged[0].bounding_box()[0], *tagged[0].bounding_box()[1])
+    diffusions = [diff for diff in _rects(cell, "diff") if _overlap(diff, first)]
     if len(diffusions) != 1:
-        raise LayoutError(f"{GATE_CELL}: {len(diffusions)} diffusions, one expected")
+        raise LayoutError(f"{GATE_CELL}: M1's first finger crosses {len(diffusions)} diffusions, one expected")
     diff = diffusions[0]
     polys, licons = _rects(cell, "poly"), _rects(cell, "licon")
-    fingers = [poly for poly in polys if _overlap(poly, diff)]
+    fingers = [draw.Rect("poly", *polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in tagged]
     bars = [poly for poly in polys if not _overlap(poly, diff) and poly.width > poly.height]
     if not fingers:
         raise LayoutError(f"{GATE_CELL}: no gate finger")

@@ -33,7 +33,7 @@ def draw(kit_folder, labels=False):
 
     # DEVICES
     # every mos has its sources in the lower half and its drains in the upper half (one strap a side)
-    m1 = lay.mos("lna_m1", "n", 5, LENGTH, 96, ends=2, dummies=True, straps=1)
+    m1 = lay.mos("lna_m1", "n", 5, LENGTH, 96, ends=2, dummies=True, straps=1, instance="lna_stage1/XM1")
     mr = lay.mos("lna_mr", "n", 5, LENGTH, 2, ends=1, dummies=True, straps=1)
     m2 = lay.mos("lna_m2", "n", 5, LENGTH, 48, ends=1, straps=1)
     m2s = lay.mos("lna_m2s", "n", 20, LENGTH, 24, ends=1, straps=1)

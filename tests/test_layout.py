@@ -12,7 +12,7 @@ TOP = ROOT / "cells" / "lomtide.spice"
 
 
 def write_device(path, ends):
-    device = draw.mos("lna_m1", "n", 5, 0.15, 4, ends=ends, dummies=True)
+    device = draw.mos("lna_m1", "n", 5, 0.15, 4, ends=ends, dummies=True, instance="lna_stage1/XM1")
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(device.cell)
     library.write_gds(str(path))
