@@ -69,9 +69,8 @@ CWD2 D2 VSS 30f
 CWIB3 IB3 VSS 20f
 
 * PW1 WELL
-* PW1 to the deep n-well at VDD over the drawn well, 441 um2 and 116.9 um (python3 -m layout.measure),
-* at the kit's pw2dn zero-bias figures: 0.3824 fF/um2 and 0.3743 fF/um give 212 fF. The kit's pw2dn
-* diode model itself pulls PW1 to 0.06 V in every low-gain transient, so its capacitance stands in.
-* Magic's extraction holds a smaller share of the same junction (0.12 fF/um2), which is then counted twice.
-CWPW1 PW1 VDD 212f
+* PW1 to the deep n-well at VDD, the kit's pw2dn junction at the drawn well (python3 -m layout.measure),
+* area in um2 and pj in um on the kit's own card. Magic's extraction holds a smaller share of the same
+* junction's capacitance (0.12 fF/um2), which is then counted twice.
+DPW1 PW1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=441 pj=116.9
 .ends lomtide

@@ -7,12 +7,13 @@ import gdstk
 
 from layout import draw
 
+TOP_CELL = "lna_core"
 GATE_CELL = "lna_m1"
 GATE_INSTANCE = "lna_stage1/XM1"
 WELL_CELL = "lna_stage1"
 RCP1_HIGH = 213.88  # ohm, one poly contact with the passives high
-PW_DNW_AREA = 0.3824  # fF/um2, the kit's pw2dn junction at zero bias
-PW_DNW_EDGE = 0.3743  # fF/um
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}  # ohm/sq, typical
+CUT = {"licon": 0.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}  # ohm per cut, typical
 
 
 class LayoutError(Exception):
@@ -126,9 +127,161 @@ def well(path):
     return {"area": round(hole.area(), 1), "perim": round(hole.perimeter(), 1)}
 
 
-def well_capacitance(drawn):
-    """PW1's junction to the deep n-well at zero bias, in fF."""
-    return PW_DNW_AREA * drawn["area"] + PW_DNW_EDGE * drawn["perim"]
+def _property(polygon, number):
+    value = polygon.get_gds_property(number)
+    return value.rstrip("\x00") if value else None
+
+
+def _flat(path, name=TOP_CELL):
+    return _cell(_read(path), name).copy(f"{name}_flat").flatten()
+
+
+# LENGTH OF DIFFUSION
+
+def _span(piece, x, y, along_x):
+    """The extent of a diffusion polygon along the channel, on the line through x y."""
+    if along_x:
+        strip = gdstk.rectangle((piece.bounding_box()[0][0] - 1, y - 0.001), (piece.bounding_box()[1][0] + 1, y + 0.001))
+    else:
+        strip = gdstk.rectangle((x - 0.001, piece.bounding_box()[0][1] - 1), (x + 0.001, piece.bounding_box()[1][1] + 1))
+    for cut in gdstk.boolean(piece, strip, "and"):
+        (x0, y0), (x1, y1) = cut.bounding_box()
+        if (x0 - 1e-6 <= x <= x1 + 1e-6) if along_x else (y0 - 1e-6 <= y <= y1 + 1e-6):
+            return (x0, x1) if along_x else (y0, y1)
+    raise LayoutError(f"no diffusion under the finger at ({x:.3f}, {y:.3f})")
+
+
+def fingers(path):
+    """Every tagged gate finger of the flattened core: instance, the diffusion it sits on, its gate
+    edges along the channel, its width and length, in um."""
+    flat = _flat(path)
+    diffusion = gdstk.boolean([p for p in flat.polygons if (p.layer, p.datatype) == draw.LAYERS["diff"]], [], "or")
+    found = []
+    for polygon in flat.polygons:
+        if (polygon.layer, polygon.datatype) != draw.LAYERS["poly"]:
+            continue
+        instance = _property(polygon, draw.INSTANCE_PROPERTY)
+        if instance is None:
+            continue
+        for index, piece in enumerate(diffusion):
+            gates = gdstk.boolean(polygon, piece, "and")
+            if not gates:
+                continue
+            (x0, y0), (x1, y1) = gates[0].bounding_box()
+            (px0, py0), (px1, py1) = polygon.bounding_box()
+            along_x = (py1 - py0) > (px1 - px0)  # a vertical finger carries current along x
+            low, high = _span(piece, (x0 + x1) / 2, (y0 + y1) / 2, along_x)
+            start, end = (x0, x1) if along_x else (y0, y1)
+            found.append({"instance": instance, "diffusion": index, "start": round(start, 4), "end": round(end, 4),
+                          "low": round(low, 4), "high": round(high, 4), "along_x": along_x,
+                          "width": round((y1 - y0) if along_x else (x1 - x0), 4), "length": round(end - start, 4)})
+            break
+        else:
+            raise LayoutError(f"finger of {instance} at ({polygon.bounding_box()[0][0]:.3f}, "
+                              f"{polygon.bounding_box()[0][1]:.3f}) crosses no diffusion")
+    return found
+
+
+def lod(path):
+    """BSIM4's sa, sb and sd of every tagged device as drawn, one group of contiguous fingers at a time.
+
+    Fingers of one instance side by side on one diffusion, with no other gate between them, are one
+    multi-finger group: sa from its first gate to the diffusion's near end, sb from its last gate to
+    the far end, sd between neighbouring gates. Returns {instance: [group, ...]}, each group with nf,
+    width (per finger), length, sa, sb and sd; dummies are left out.
+    """
+    rows = {}
+    for finger in fingers(path):
+        rows.setdefault((finger["diffusion"], finger["along_x"], finger["low"], finger["high"]), []).append(finger)
+    devices = {}
+    for row in rows.values():
+        row.sort(key=lambda finger: finger["start"])
+        groups = []
+        for finger in row:
+            if groups and groups[-1][-1]["instance"] == finger["instance"]:
+                groups[-1].append(finger)
+            else:
+                groups.append([finger])
+        for group in groups:
+            instance = group[0]["instance"]
+            if instance == "dummy":
+                continue
+            spaces = {round(b["start"] - a["end"], 3) for a, b in zip(group, group[1:])}
+            if len(spaces) > 1:
+                raise LayoutError(f"{instance}: uneven gate spacing {sorted(spaces)} in one group")
+            widths = {finger["width"] for finger in group}
+            lengths = {finger["length"] for finger in group}
+            if len(widths) > 1 or len(lengths) > 1:
+                raise LayoutError(f"{instance}: fingers of several sizes in one group")
+            devices.setdefault(instance, []).append({
+                "nf": len(group), "width": widths.pop(), "length": lengths.pop(),
+                "sa": round(group[0]["start"] - group[0]["low"], 3),
+                "sb": round(group[-1]["high"] - group[-1]["end"], 3),
+                "sd": spaces.pop() if spaces else 0.0})
+    return devices
+
+
+def stress_sum(group):
+    """The mean over a group's fingers of 1/(sa + L/2) + 1/(sb + L/2), per um, as BSIM4 averages it."""
+    total = 0.0
+    for index in range(group["nf"]):
+        offset = index * (group["sd"] + group["length"])
+        total += 1 / (group["sa"] + group["length"] / 2 + offset)
+        total += 1 / (group["sb"] + group["length"] / 2 + (group["nf"] - 1) * (group["sd"] + group["length"]) - offset)
+    return total / group["nf"]
+
+
+def device_stress(groups):
+    """A device's stress sum over all its groups, weighted by fingers."""
+    fingers_total = sum(group["nf"] for group in groups)
+    return sum(stress_sum(group) * group["nf"] for group in groups) / fingers_total
+
+
+# CURRENT PATHS
+
+def paths(path):
+    """Resistance of every tagged current path, in ohm at typical sheet figures.
+
+    Shapes of one step are in parallel: metal boxes by their squares along the tagged direction, the
+    cuts of each layer all together; the cut layers of a step and the steps themselves are in series.
+    """
+    flat = _flat(path)
+    layer_names = {value: name for name, value in draw.LAYERS.items()}
+    steps = {}
+    for polygon in flat.polygons:
+        tag = _property(polygon, draw.PATH_PROPERTY)
+        if tag is None:
+            continue
+        parts = tag.split(":")
+        name, step = parts[0], int(parts[1])
+        layer = layer_names.get((polygon.layer, polygon.datatype))
+        entry = steps.setdefault(name, {}).setdefault(step, {"metal": [], "cuts": {}})
+        if layer in CUT:
+            entry["cuts"][layer] = entry["cuts"].get(layer, 0) + 1
+        elif layer in SHEET and len(parts) == 3:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            length, width = ((x1 - x0), (y1 - y0)) if parts[2] == "x" else ((y1 - y0), (x1 - x0))
+            entry["metal"].append(SHEET[layer] * length / width)
+        else:
+            raise LayoutError(f"path tag {tag} on layer {layer} is neither a cut nor a metal with a direction")
+    result = {}
+    for name, by_step in steps.items():
+        total = 0.0
+        for entry in by_step.values():
+            if entry["metal"]:
+                total += 1 / sum(1 / value for value in entry["metal"])
+            total += sum(CUT[layer] / count for layer, count in entry["cuts"].items())
+        result[name] = round(total, 4)
+    return result
+
+
+def trunk_resistance(resistances):
+    """G1's trunk from both gate bars to the port: the two bar feeds in parallel, then the common part."""
+    for name in ("G1", "G1TOP", "G1BOTTOM"):
+        if name not in resistances:
+            raise LayoutError(f"no current path {name} is tagged in the layout")
+    top, bottom = resistances["G1TOP"], resistances["G1BOTTOM"]
+    return resistances["G1"] + top * bottom / (top + bottom)
 
 
 def netlist_values(path, instance):
@@ -153,7 +306,7 @@ def main():
     try:
         print("XRG", " ".join(f"{key}={value:g}" for key, value in gate_resistor(arguments.gds).items()))
         drawn = well(arguments.gds)
-        print("PW1", " ".join(f"{key}={value:g}" for key, value in drawn.items()), f"CWPW1={well_capacitance(drawn):.0f}f")
+        print(f"DPW1 area={drawn['area']:g} pj={drawn['perim']:g}")
     except (LayoutError, OSError) as error:
         print(f"layout.measure: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from layout import draw
-from layout.measure import LayoutError, gate, gate_resistor, netlist_values, well, well_capacitance
+from layout.measure import LayoutError, gate, gate_resistor, netlist_values, well
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "lna_core.gds"
@@ -35,10 +35,11 @@ def test_gate_resistor_agrees_with_the_drawing():
         assert carried[key] == pytest.approx(drawn[key], rel=0.005), key
 
 
-def test_well_capacitance_agrees_with_the_drawing():
+def test_well_diode_agrees_with_the_drawing():
     drawn = well(CORE)
-    carried = netlist_values(TOP, "CWPW1")
-    assert carried["value"] == pytest.approx(well_capacitance(drawn), rel=0.005)
+    carried = netlist_values(TOP, "DPW1")
+    assert carried["area"] == pytest.approx(drawn["area"], rel=0.005)
+    assert carried["pj"] == pytest.approx(drawn["perim"], rel=0.005)
 
 
 # KNOWN DEVICES
