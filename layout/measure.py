@@ -105,11 +105,14 @@ def gate_resistor(path):
     """w, l and r of the res_generic_po that stands for M1's gate resistance.
 
     Each finger contacted at both ends contributes W / (12 L) squares, the fingers in parallel; the poly
-    contacts of both bars in parallel add rcp1 / n at the high corner's contact figure.
+    contacts of both bars in parallel add rcp1 / n at the high corner's contact figure, and the metal
+    trunk from the bars to G1 adds its own resistance at typical sheet figures.
     """
     drawn = gate(path)
+    resistances = paths(path)
+    trunk = trunk_resistance(resistances) if "G1" in resistances else 0.0
     return {"w": round(12 * drawn["fingers"] * drawn["length"], 3), "l": round(drawn["width"], 3),
-            "r": round(RCP1_HIGH / drawn["contacts"], 3)}
+            "r": round(RCP1_HIGH / drawn["contacts"] + trunk, 3)}
 
 
 def well(path):
@@ -284,6 +287,72 @@ def trunk_resistance(resistances):
     return resistances["G1"] + top * bottom / (top + bottom)
 
 
+# STRESSED NETLIST
+
+MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+AREA_KEYS = ("ad", "as", "pd", "ps")
+
+
+def _parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def stressed_netlists(path, schematics, stressed="_lod", plain="_plain"):
+    """The core's schematic twice, with every subcircuit renamed: once with the drawn sa, sb and sd
+    on each MOS, once without them.
+
+    Each MOS becomes one instance per drawn group of contiguous fingers (name_0, name_1, ...), in both
+    netlists, so that the stress terms are the only difference. The renamed cells stay off every
+    signoff configuration, which would put an extraction without stress terms in their place.
+    """
+    drawn = lod(path)
+    lines = []
+    for schematic in schematics:
+        lines += Path(schematic).read_text().splitlines()
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    used = set()
+    outputs = {stressed: [], plain: []}
+    subckt = None
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            subckt = words[1]
+        mos = next((index for index, word in enumerate(words) if word in MOS_MODELS), None)
+        if words[0][0].upper() == "X" and mos is not None:
+            key = f"{subckt}/{words[0]}"
+            if key not in drawn:
+                raise LayoutError(f"{key}: no drawn finger carries this instance")
+            used.add(key)
+            values = _parameters(words[mos + 1:])
+            nf, width, length = int(values.get("nf", 1)), float(values["w"]), float(values["l"])
+            groups = drawn[key]
+            if sum(group["nf"] for group in groups) != nf:
+                raise LayoutError(f"{key}: {sum(group['nf'] for group in groups)} fingers drawn, nf = {nf}")
+            for group in groups:
+                if abs(group["width"] - width / nf) > 0.006 or abs(group["length"] - length) > 0.006:
+                    raise LayoutError(f"{key}: drawn fingers of {group['width']} / {group['length']} um, "
+                                      f"the schematic's {width / nf:g} / {length:g} um")
+            for index, group in enumerate(groups):
+                share = group["nf"] / nf
+                common = [f"{words[0]}_{index}"] + words[1:mos + 1] + [
+                    f"l={length:g}", f"w={group['nf'] * group['width']:g}", f"nf={group['nf']}"]
+                common += [f"{key}={float(values[key]) * share:.6g}" for key in AREA_KEYS if key in values]
+                outputs[plain].append(" ".join(common))
+                outputs[stressed].append(" ".join(common + [f"sa={group['sa']:g}", f"sb={group['sb']:g}",
+                                                             f"sd={group['sd']:g}"]))
+            continue
+        for suffix, text in outputs.items():
+            renamed = [f"{word}{suffix}" if word in names and (position == 1 or words[0][0].upper() == "X") else word
+                       for position, word in enumerate(words)]
+            text.append(" ".join(renamed))
+    unused = sorted(set(drawn) - used)
+    if unused:
+        raise LayoutError(f"drawn fingers of {', '.join(unused)} have no instance in the schematic")
+    return {suffix: "\n".join(text) + "\n" for suffix, text in outputs.items()}
+
+
 def netlist_values(path, instance):
     """The parameters of one instance line of a SPICE file, as numbers; a capacitor's value as 'value'."""
     for line in Path(path).read_text().splitlines():
@@ -304,9 +373,15 @@ def main():
     parser.add_argument("gds", type=Path)
     arguments = parser.parse_args()
     try:
+        resistances = paths(arguments.gds)
         print("XRG", " ".join(f"{key}={value:g}" for key, value in gate_resistor(arguments.gds).items()))
         drawn = well(arguments.gds)
         print(f"DPW1 area={drawn['area']:g} pj={drawn['perim']:g}")
+        for instance, groups in sorted(lod(arguments.gds).items()):
+            shapes = ", ".join(f"nf={g['nf']} sa={g['sa']:g} sb={g['sb']:g} sd={g['sd']:g}" for g in groups)
+            print(f"LOD {instance} {shapes} stress={device_stress(groups):.4f}/um")
+        for name, value in sorted(resistances.items()):
+            print(f"PATH {name} {value:.3f} ohm")
     except (LayoutError, OSError) as error:
         print(f"layout.measure: {error}", file=sys.stderr)
         return 1
