@@ -7,7 +7,6 @@ import gdstk
 
 from layout import draw
 
-TOP_CELL = "lna_core"
 GATE_CELL = "lna_m1"
 GATE_INSTANCE = "lna_stage1/XM1"
 WELL_CELL = "lna_stage1"
@@ -135,8 +134,12 @@ def _property(polygon, number):
     return value.rstrip("\x00") if value else None
 
 
-def _flat(path, name=TOP_CELL):
-    return _cell(_read(path), name).copy(f"{name}_flat").flatten()
+def _flat(path):
+    """The layout's top cell, flattened with every property kept."""
+    tops = _read(path).top_level()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells, one expected")
+    return tops[0].copy(f"{tops[0].name}_flat").flatten()
 
 
 # LENGTH OF DIFFUSION
