@@ -69,11 +69,12 @@ iip3: layout
 
 # the high-gain noise budget by contributor at 2.45 GHz, outside CI
 noise-budget: layout
-	@for corner in tt ss_hot; do \
+	@for corner in tt ss_hot ff_hot; do \
 	  echo "== noise budget at $$corner"; \
 	  signoff sim signoff/lomtide.toml noise_budget --corner $$corner --samples 0 \
 	    --out build/noise-budget-$$corner || exit 1; \
 	  cat build/noise-budget-$$corner/spec/noise_budget/$$corner/noise_budget.txt; \
+	  grep -h 'flicker_share_pct' build/noise-budget-$$corner/spec/noise_budget/$$corner/post.log; \
 	done
 
 # the datasheet plots in doc/plots, from the last signoff run

@@ -33,6 +33,7 @@ TOP_GROUPS = {
     "xld1": "stage1_other",
     "xld2": "stage2",
     "xbuf": "buffer",
+    "dpw1": "stage1_other",
 }
 DUT = "xdut"
 CORE = "xcore"
@@ -98,6 +99,15 @@ def device_densities(values):
     return densities
 
 
+def flicker_square(values):
+    """Sum of the squared output densities of every flicker generator (.1overf, _1overf)."""
+    total = 0.0
+    for name, value in values.items():
+        if CONTRIBUTION.fullmatch(name) and (name.endswith(".1overf") or name.endswith("_1overf")):
+            total += value**2
+    return total
+
+
 def read_core(path):
     """Nets of each device in lna_core of a run's cells file, keyed by lower-case instance name."""
     path = Path(path)
@@ -156,7 +166,7 @@ def group_devices(densities, core):
     fingers = {"m1": 0, "m2_cascode": 0}
     for path, density in densities.items():
         parts = path.split(".")
-        if len(parts) < 3 or parts[0] != DUT:
+        if len(parts) < 2 or parts[0] != DUT or (len(parts) == 2 and parts[1] not in TOP_GROUPS):
             raise MeasurementError(f"noise from {path}, outside the amplifier (RS and RL are noiseless)")
         if parts[1] == CORE:
             nets = core.get(parts[2])

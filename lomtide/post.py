@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from lomtide import MeasurementError
-from lomtide.budget import budget_table, device_densities, group_devices, read_core, read_named_row
+from lomtide.budget import budget_table, device_densities, flicker_square, group_devices, read_core, read_named_row
 from lomtide.fourier import fundamental_amplitude
 from lomtide.iip3 import TONES, fit_iip3, output_row, power_dbm, tone_amplitudes
 from lomtide.noise import BOLTZMANN, SOURCE_RESISTANCE, T0, noise_figure_db
@@ -228,6 +228,7 @@ def noise_budget(folder):
     figures = {"hg_f": factor, "hg_nf_db": nf_db, "hg_f_minus_1": factor - 1, "groups_f_minus_1": excess}
     for group, value in factors.items():
         figures[f"{group}_share_pct"] = 100 * value / (factor - 1)
+    figures["flicker_share_pct"] = 100 * flicker_square(values) / device_square
     figures["m1_fingers"] = fingers["m1"]
     figures["m2_fingers"] = fingers["m2_cascode"]
     return figures

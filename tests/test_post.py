@@ -148,6 +148,9 @@ def test_budget_shares(budget_run):
     for group, squares in budget_case.EXPECTED_SQUARES.items():
         assert figures[f"{group}_share_pct"] == pytest.approx(100 * squares / 49, abs=1e-3), group
     assert figures["m1_fingers"] == 2 and figures["m2_fingers"] == 1
+    flicker = sum(value**2 for _, _, generators in budget_case.DEVICES for suffix, value in generators if "1overf" in suffix)
+    assert flicker > 0
+    assert figures["flicker_share_pct"] == pytest.approx(100 * flicker / 49, abs=1e-3)
 
     table = (budget_run / "noise_budget.txt").read_text().splitlines()
     assert table[0] == "group factor share_pct"
