@@ -26,6 +26,7 @@ from lomtide.worst import pick_worst, select_band, value_at
 F0 = 2.45e9  # Hz
 BAND_LOW, BAND_HIGH = 2.4e9, 2.5e9
 SWEEP_LOW, SWEEP_HIGH = 0.1e9, 10e9
+NEAR_LOW, NEAR_HIGH = 1.5e9, 3.5e9  # where the S11 notch and the S21 peak are looked for
 
 # STARTUP
 # The cold-start window outlasts the 5 us start-up row and its 1 us final average, and each mode-step
@@ -81,6 +82,12 @@ def sparam(folder):
             figures[f"{mode}_{name}_max_db"] = pick_worst(values, band, "max")[0]
         if mode == "hg":
             figures["hg_s21_ripple_db"] = np.max(s21_band) - np.min(s21_band)
+
+        # where the input match and the gain are centred
+        near, s11_near = select_band(frequency, magnitude_db(network, 1, 1), NEAR_LOW, NEAR_HIGH)
+        figures[f"{mode}_s11_notch_ghz"] = 1e-9 * pick_worst(s11_near, near, "min")[1]
+        near, s21_near = select_band(frequency, s21, NEAR_LOW, NEAR_HIGH)
+        figures[f"{mode}_s21_peak_ghz"] = 1e-9 * pick_worst(s21_near, near, "max")[1]
 
         # stability over the whole sweep
         sweep, k = select_band(frequency, rollett_k(network), SWEEP_LOW, SWEEP_HIGH)
