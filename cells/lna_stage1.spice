@@ -33,8 +33,11 @@ XCST VST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=2.9
 
 * REPLICA
-* M1 / 48 on the same body, 125 uA in high gain
+* M1 / 48 on the same body and diffusion, 125 uA in high gain
 XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* the tied-off gates either side of MR on M1's diffusion, and the dummies at both ends of it
+XMT S1 VSS RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
+XMD S1 S1 S1 PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6
 * M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
 XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 40 ohm, 48 times the DC resistance of LS (0.65 nH at Q = 12), drawn as 7 strips of 2.85 um

@@ -44,10 +44,10 @@ XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * GATE RESISTANCE
 * Neither the MOS model nor the extraction has gate resistance, so M1's is carried here as poly.
 * 96 fingers of 5 / 0.15 um contacted at both ends give W / (12 n L) = 0.0289 squares (l = 5, w = 172.8),
-* and 129 poly contacts on each gate bar give 213.88 / 258 = 0.83 ohm at the high corner's contact figure,
-* which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with the passives high. The layout
-* measure (python3 -m layout.measure) prints these values from the drawn GDS.
-XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.829
+* and 128 poly contacts at each end (two bars a side, split by the replica) give 213.88 / 256 = 0.84 ohm
+* at the high corner's contact figure, which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with
+* the passives high. The layout measure (python3 -m layout.measure) prints these values from the drawn GDS.
+XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.835
 
 * COILS
 XLG C GL coil lind=7.2n
@@ -69,9 +69,9 @@ CWD2 D2 VSS 30f
 CWIB3 IB3 VSS 20f
 
 * PW1 WELL
-* PW1 to the deep n-well at VDD over the drawn well, 441 um2 and 116.9 um (python3 -m layout.measure),
-* at the kit's pw2dn zero-bias figures: 0.3824 fF/um2 and 0.3743 fF/um give 212 fF. The kit's pw2dn
+* PW1 to the deep n-well at VDD over the drawn well, 465 um2 and 122.3 um (python3 -m layout.measure),
+* at the kit's pw2dn zero-bias figures: 0.3824 fF/um2 and 0.3743 fF/um give 224 fF. The kit's pw2dn
 * diode model itself pulls PW1 to 0.06 V in every low-gain transient, so its capacitance stands in.
 * Magic's extraction holds a smaller share of the same junction (0.12 fF/um2), which is then counted twice.
-CWPW1 PW1 VDD 212f
+CWPW1 PW1 VDD 224f
 .ends lomtide

@@ -55,7 +55,8 @@ def _cell(library, name):
 
 
 def gate(path):
-    """M1's fingers and gate contacts as drawn: fingers, finger width and length, contacts on each bar.
+    """M1's fingers and gate contacts as drawn: fingers, finger width and length, contacts on the bars
+    that M1's fingers reach (the replica's and the dummies' bars are left out).
 
     M1's fingers are the poly boxes of cell lna_m1 tagged with its instance; the cell may hold its
     replica and dummies on the same diffusion. Raises LayoutError when a finger's poly does not reach
@@ -81,7 +82,7 @@ def gate(path):
     contacts = {}
     for bar in bars:
         contacts[(bar.x0, bar.y0)] = sum(_inside(licon, bar) for licon in licons)
-    missing = []
+    missing, reached = [], set()
     for finger in fingers:
         for side in ("top", "bottom"):
             ends = [bar for bar in bars
@@ -91,13 +92,14 @@ def gate(path):
                     and contacts[(bar.x0, bar.y0)] > 0]
             if not ends:
                 missing.append(f"finger at x = {finger.x0:.3f} um has no contacted poly at its {side}")
+            reached.update((bar.x0, bar.y0) for bar in ends)
     if missing:
         raise LayoutError(f"{GATE_CELL}: " + "; ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
     lengths = {round(finger.width, 3) for finger in fingers}
     if len(lengths) != 1:
         raise LayoutError(f"{GATE_CELL}: fingers of lengths {sorted(lengths)}")
     return {"fingers": len(fingers), "width": diff.height, "length": lengths.pop(),
-            "contacts": sum(contacts.values())}
+            "contacts": sum(contacts[key] for key in reached)}
 
 
 def gate_resistor(path):
