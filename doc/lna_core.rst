@@ -41,15 +41,22 @@ lna_core carries a label on metal in the top cell.
 Stage 1
 -------
 
-- M1 is 96 fingers of 5 / 0.15 um. Every finger runs into a poly bar at its top and bottom, and each
-  bar carries 129 poly contacts up to a metal-1 bar. Both bars reach G1 on 2.5 um metal-2 buses.
-  Floating poly dummies stand at both ends of the array.
-- M1 and its replica MR share PW1, an isolated p-well over deep n-well. The n-well ring (1.55 um, 0.45
-  um outside the deep n-well) carries an n-tap ring on VDD. Inside, a p-tap ring on PW1 lies 0.9 um from
-  M1's and MR's diffusion, under the 1.1 um within which Magic joins the derived p-well. MR sits at M1's
-  right end, 0.7 um of diffusion gap away. The drawn well is 441 um2 with 116.9 um of edge.
-- S1 leaves on a metal-3 plate the width of M1. S2 joins M1's drains to the sources of M2 and M2S on
-  one metal-3 plate.
+- M1 and its replica MR share one diffusion of 106 fingers of 5 / 0.15 um. From the left: three
+  dummies, 84 fingers of M1, a tied-off gate, MR's two fingers (RS, RD, RS), a tied-off gate, 12 fingers
+  of M1 and three dummies. MR sits 16 gates in from the right end, where the mean of
+  1/(sa + L/2) + 1/(sb + L/2) over its fingers is within 0.5 percent of M1's mean. The tied-off gates sit
+  on VSS between S1 and RS, and every terminal of the end dummies is on S1.
+- Each of M1's two stretches runs into a poly bar at its top and bottom, 256 poly contacts in all.
+  MR's gate bar lies at the top between M1's bars, and the tied-off gates join below their own. Metal-2
+  buses over M1's bars stay between the diffusion and the PW1 ring and feed a metal-3 trunk left of the
+  island, outside the S1 and S2 plates. The extraction holds 90 fF of wiring on G1.
+- M1 and MR sit in PW1, an isolated p-well over deep n-well. The n-well ring (1.55 um, 0.45 um outside
+  the deep n-well) carries an n-tap ring on VDD. Inside, a p-tap ring on PW1 lies 0.9 um above and
+  below the diffusion and 0.55 um from its ends, under the 1.1 um within which Magic joins the derived
+  p-well. IB1 and the tied-off gates' VSS cross the ring on metal 1 through gaps in its metal. The drawn
+  well is 465 um2 with 122.3 um of edge.
+- S1 leaves on a metal-3 plate the width of the array. S2 joins M1's drains to the sources of M2 and
+  M2S on one metal-3 plate. RS and RD rise through holes in the two plates to metal 4.
 - M2S is 24 fingers of 20 um, so the extraction holds fewer devices.
 - A p+ guard ring on VSS surrounds the stage, with tap strips wherever the 15 um latch-up reach asks.
 
@@ -67,9 +74,11 @@ Checks
 
 ``signoff run signoff/lomtide_core.toml`` runs the kit's KLayout DRC deck and Magic's full rules,
 extracts the core with Magic (capacitance only) and matches it in netgen against
-``cells/lna_core.spice``. The extraction holds 289 MOS devices. ``python3 -m layout.measure`` reads the
+``cells/lna_core.spice``. The extraction holds 297 MOS devices. ``python3 -m layout.measure`` reads the
 built GDS and prints M1's gate resistance and PW1's well, which the top level carries; the layout tests
 fail when the two disagree or when an M1 finger lacks a contacted poly bar at either end. The planted
-layout fault narrows the n-well ring around PW1 to 1.2 um, which DRC catches (nwell.6).
+layout fault narrows the n-well ring around PW1 to 1.2 um, which DRC catches (nwell.6). A second one
+(tests/faults/replica_own_diffusion.patch) moves MR back to a two-finger diffusion of its own at the
+array's end and stays DRC and LVS clean, since only the stress terms see it.
 
 Not checked: antenna and density rules, which signoff does not run on this cell.
