@@ -10,7 +10,7 @@ RPM = (86, 20)  # high-resistance poly marker
 RING = 0.6  # tap ring width
 TAP_TO_DIFF = 0.9  # PW1 tap ring to M1's diffusion, under Magic's 1.1 um well merge
 END_TO_DIFF = 0.55  # the array's ends to the PW1 tap ring
-TRUNK = (0.9, 2.9)  # G1 trunk, outside the island
+TRUNK = (0.9, 4.7)  # G1 trunk, left of the array and 0.45 um clear of its plates
 MRC_X = 50.45
 PLATE_GAP = 0.4  # met3 around the replica's via stacks, the wide-metal spacing
 
@@ -236,7 +236,7 @@ def draw(kit_folder, labels=False):
 
     # G1: GATE BARS TO THE TRUNK
     # metal-2 buses over the bars stay between the diffusion and the PW1 ring; both feeds leave the
-    # array's left end for a trunk outside the island, clear of the S1 and S2 plates
+    # array's left end for a trunk clear of the S1 and S2 plates, which crosses only PW1's ring
     for bar in p_m1["m1_top"]:
         lay.via(cell, bar.x0, bar.y0, bar.x1, bar.y0 + 0.53, "met1", "met2")
     for bar in p_m1["m1_bottom"]:
@@ -258,7 +258,7 @@ def draw(kit_folder, labels=False):
     rg1 = lay.place(cell, kit["rg1"], 2.3, row_y)
     pad = rg1["r0"][0]
     lay.via(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
-    lay.box(cell, "met3", trunk_x0, top_y1, trunk_x1, pad.y1 - 0.05)
+    lay.box(cell, "met3", trunk_x0, top_y1, trunk_x0 + 2.0, pad.y1 - 0.05)
 
     # S1: SOURCES DOWN TO THE BOTTOM EDGE, AROUND THE REPLICA'S SOURCE
     left, right = p_m1["S1"]
