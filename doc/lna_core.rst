@@ -49,7 +49,7 @@ Stage 1
 - Each of M1's two stretches runs into a poly bar at its top and bottom, 256 poly contacts in all.
   MR's gate bar lies at the top between M1's bars, and the tied-off gates join below their own. Metal-2
   buses over M1's bars stay between the diffusion and the PW1 ring and feed a metal-3 trunk left of the
-  island, outside the S1 and S2 plates. The extraction holds 90 fF of wiring on G1.
+  island, outside the S1 and S2 plates. The extraction holds 91 fF of wiring on G1.
 - M1 and MR sit in PW1, an isolated p-well over deep n-well. The n-well ring (1.55 um, 0.45 um outside
   the deep n-well) carries an n-tap ring on VDD. Inside, a p-tap ring on PW1 lies 0.9 um above and
   below the diffusion and 0.55 um from its ends, under the 1.1 um within which Magic joins the derived
