@@ -43,11 +43,12 @@ XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * GATE RESISTANCE
 * Neither the MOS model nor the extraction has gate resistance, so M1's is carried here as poly.
-* 96 fingers of 5 / 0.15 um contacted at both ends give W / (12 n L) = 0.0289 squares (l = 5, w = 172.8),
-* and 129 poly contacts on each gate bar give 213.88 / 258 = 0.83 ohm at the high corner's contact figure,
-* which r holds at every corner. About 2.2 ohm at tt, 2.4 ohm with the passives high. The layout
-* measure (python3 -m layout.measure) prints these values from the drawn GDS.
-XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=0.829
+* 96 fingers of 5 / 0.15 um contacted at both ends give W / (12 n L) = 0.0289 squares (l = 5, w = 172.8).
+* r holds the rest at every corner: 128 poly contacts at each end (two bars a side, split by the
+* replica) at the high corner's contact figure, 213.88 / 256 = 0.84 ohm, and the metal buses along the
+* bars and the trunk to G1 at typical sheet figures. The layout measure (python3 -m layout.measure)
+* prints these values from the drawn GDS.
+XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=2.556
 
 * COILS
 XLG C GL coil lind=7.2n
@@ -72,5 +73,5 @@ CWIB3 IB3 VSS 20f
 * PW1 to the deep n-well at VDD, the kit's pw2dn junction at the drawn well (python3 -m layout.measure),
 * area in um2 and pj in um on the kit's own card. Magic's extraction holds a smaller share of the same
 * junction's capacitance (0.12 fF/um2), which is then counted twice.
-DPW1 PW1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=441 pj=116.9
+DPW1 PW1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=465 pj=122.3
 .ends lomtide

@@ -58,7 +58,8 @@ NPC = 0.1
 
 
 # GDS properties read back by layout.measure: the schematic instance of each gate finger, and the
-# step of a current path ("PATH:step:x" on metal boxes that carry it along x or y, "PATH:step" on cuts)
+# step of a current path ("PATH:step:x" on metal boxes that carry it along x or y, "PATH:step:spread x"
+# on a bus that hands it out evenly along its length from one end, "PATH:step" on cuts)
 INSTANCE_PROPERTY = 1
 PATH_PROPERTY = 2
 CUT_LAYERS = ("licon", "mcon", "via1", "via2", "via3")
@@ -193,7 +194,8 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
 
 
 def path_box(cell, layer, x0, y0, x1, y1, path, step, direction):
-    """A metal box that carries path's current along direction ('x' or 'y') at step."""
+    """A metal box that carries path's current along direction ('x' or 'y', or 'spread x' and
+    'spread y' for a bus that hands it out evenly along its length) at step."""
     shape = box(cell, layer, x0, y0, x1, y1)
     cell.polygons[-1].set_gds_property(PATH_PROPERTY, f"{path}:{step}:{direction}")
     return shape

@@ -55,7 +55,8 @@ def _cell(library, name):
 
 
 def gate(path):
-    """M1's fingers and gate contacts as drawn: fingers, finger width and length, contacts on each bar.
+    """M1's fingers and gate contacts as drawn: fingers, finger width and length, contacts on the bars
+    that M1's fingers reach (the replica's and the dummies' bars are left out).
 
     M1's fingers are the poly boxes of cell lna_m1 tagged with its instance; the cell may hold its
     replica and dummies on the same diffusion. Raises LayoutError when a finger's poly does not reach
@@ -81,7 +82,7 @@ def gate(path):
     contacts = {}
     for bar in bars:
         contacts[(bar.x0, bar.y0)] = sum(_inside(licon, bar) for licon in licons)
-    missing = []
+    missing, reached = [], set()
     for finger in fingers:
         for side in ("top", "bottom"):
             ends = [bar for bar in bars
@@ -91,13 +92,14 @@ def gate(path):
                     and contacts[(bar.x0, bar.y0)] > 0]
             if not ends:
                 missing.append(f"finger at x = {finger.x0:.3f} um has no contacted poly at its {side}")
+            reached.update((bar.x0, bar.y0) for bar in ends)
     if missing:
         raise LayoutError(f"{GATE_CELL}: " + "; ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
     lengths = {round(finger.width, 3) for finger in fingers}
     if len(lengths) != 1:
         raise LayoutError(f"{GATE_CELL}: fingers of lengths {sorted(lengths)}")
     return {"fingers": len(fingers), "width": diff.height, "length": lengths.pop(),
-            "contacts": sum(contacts.values())}
+            "contacts": sum(contacts[key] for key in reached)}
 
 
 def gate_resistor(path):
@@ -108,8 +110,7 @@ def gate_resistor(path):
     trunk from the bars to G1 adds its own resistance at typical sheet figures.
     """
     drawn = gate(path)
-    resistances = paths(path)
-    trunk = trunk_resistance(resistances) if "G1" in resistances else 0.0
+    trunk = trunk_resistance(paths(path))
     return {"w": round(12 * drawn["fingers"] * drawn["length"], 3), "l": round(drawn["width"], 3),
             "r": round(RCP1_HIGH / drawn["contacts"] + trunk, 3)}
 
@@ -248,8 +249,9 @@ def device_stress(groups):
 def paths(path):
     """Resistance of every tagged current path, in ohm at typical sheet figures.
 
-    Shapes of one step are in parallel: metal boxes by their squares along the tagged direction, the
-    cuts of each layer all together; the cut layers of a step and the steps themselves are in series.
+    Shapes of one step are in parallel: metal boxes by their squares along the tagged direction (a
+    third of them for a bus that hands the current out along its length), the cuts of each layer all
+    together; the cut layers of a step and the steps themselves are in series.
     """
     flat = _flat(path)
     layer_names = {value: name for name, value in draw.LAYERS.items()}
@@ -266,8 +268,12 @@ def paths(path):
             entry["cuts"][layer] = entry["cuts"].get(layer, 0) + 1
         elif layer in SHEET and len(parts) == 3:
             (x0, y0), (x1, y1) = polygon.bounding_box()
-            length, width = ((x1 - x0), (y1 - y0)) if parts[2] == "x" else ((y1 - y0), (x1 - x0))
-            entry["metal"].append(SHEET[layer] * length / width)
+            spread, direction = parts[2].startswith("spread "), parts[2].split()[-1]
+            if direction not in ("x", "y"):
+                raise LayoutError(f"path tag {tag}: direction must be x or y")
+            length, width = ((x1 - x0), (y1 - y0)) if direction == "x" else ((y1 - y0), (x1 - x0))
+            # a line fed at one end that hands its current out evenly acts as a third of its resistance
+            entry["metal"].append(SHEET[layer] * length / width / (3 if spread else 1))
         else:
             raise LayoutError(f"path tag {tag} on layer {layer} is neither a cut nor a metal with a direction")
     result = {}
