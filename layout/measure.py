@@ -102,7 +102,7 @@ def gate(path):
             "contacts": sum(contacts[key] for key in reached)}
 
 
-def gate_resistor(path):
+def gate_resistor(path, trunk=True):
     """w, l and r of the res_generic_po that stands for M1's gate resistance.
 
     Each finger contacted at both ends contributes W / (12 L) squares, the fingers in parallel; the poly
@@ -110,9 +110,9 @@ def gate_resistor(path):
     trunk from the bars to G1 adds its own resistance at typical sheet figures.
     """
     drawn = gate(path)
-    trunk = trunk_resistance(paths(path))
+    metal = trunk_resistance(paths(path)) if trunk else 0.0
     return {"w": round(12 * drawn["fingers"] * drawn["length"], 3), "l": round(drawn["width"], 3),
-            "r": round(RCP1_HIGH / drawn["contacts"] + trunk, 3)}
+            "r": round(RCP1_HIGH / drawn["contacts"] + metal, 3)}
 
 
 def well(path):

@@ -4,17 +4,25 @@ import gdstk
 import pytest
 
 from layout import draw
-from layout.measure import LayoutError, gate, gate_resistor, netlist_values, well
+from layout.measure import LayoutError, gate, gate_resistor, netlist_values, paths, well
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "lna_core.gds"
 TOP = ROOT / "cells" / "lomtide.spice"
 
 
-def write_device(path, ends):
+def write_device(path, ends, trunk=False):
     device = draw.mos("lna_m1", "n", 5, 0.15, 4, ends=ends, dummies=True, instance="lna_stage1/XM1")
+    top = device.cell
+    if trunk:
+        top = gdstk.Cell("top")
+        top.add(gdstk.Reference(device.cell))
+        draw.path_box(top, "met3", -20, 10, -10, 11, "G1", 0, "x")  # 10 squares
+        draw.path_box(top, "met2", -10, 10, -8, 11, "G1TOP", 0, "x")  # 2 squares
+        draw.path_box(top, "met2", -10, 12, -8, 13, "G1BOTTOM", 0, "spread x")  # 2 squares, a third
+        draw.path_via(top, -8, 10, -7, 11, "met2", "met3", "G1TOP", 1)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(device.cell)
+    draw.add_cells(library, top)
     library.write_gds(str(path))
     return device
 
@@ -46,10 +54,29 @@ def test_well_diode_agrees_with_the_drawing():
 
 def test_both_ends_give_a_twelfth_of_a_square_per_finger(tmp_path):
     device = write_device(tmp_path / "both.gds", ends=2)
-    resistor = gate_resistor(tmp_path / "both.gds")
+    resistor = gate_resistor(tmp_path / "both.gds", trunk=False)
     assert resistor["w"] == pytest.approx(12 * 4 * 0.15)
     assert resistor["l"] == pytest.approx(5.0)
     assert resistor["r"] == pytest.approx(213.88 / sum(device.gate_contacts), rel=1e-3)
+
+
+def test_trunk_adds_the_tagged_paths(tmp_path):
+    device = write_device(tmp_path / "trunk.gds", ends=2, trunk=True)
+    resistances = paths(tmp_path / "trunk.gds")
+    assert resistances["G1"] == pytest.approx(0.47, abs=1e-4)
+    assert resistances["G1BOTTOM"] == pytest.approx(0.25 / 3, abs=1e-4)
+    cuts = resistances["G1TOP"] - 0.25
+    assert cuts > 0
+    top, bottom = resistances["G1TOP"], resistances["G1BOTTOM"]
+    resistor = gate_resistor(tmp_path / "trunk.gds")
+    expected = 213.88 / sum(device.gate_contacts) + 0.47 + top * bottom / (top + bottom)
+    assert resistor["r"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_missing_trunk_fails(tmp_path):
+    write_device(tmp_path / "bare.gds", ends=2)
+    with pytest.raises(LayoutError, match="G1"):
+        gate_resistor(tmp_path / "bare.gds")
 
 
 def test_a_finger_contacted_at_one_end_fails(tmp_path):
