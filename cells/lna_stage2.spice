@@ -8,11 +8,14 @@ XC2 D1 G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * GAIN DEVICE
 * 160 um at 2 mA: 12.5 uA/um, gm/ID 13 and fT 20 GHz (nfet table, L 0.15)
-XM3 S4 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+* 40 fingers of 4 um, so that the replica's one finger matches them
+XM3 S4 G3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 
 * REPLICA
-* M3 / 40, 50 uA in high gain
+* M3 / 40, 50 uA in high gain, on M3's diffusion
 XMR3 RD3 IB2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tied-off gate between the replica's drain and M3's next source stripe
+XMT3 RD3 VSS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * M4 / 40 on VC4, so the replica drain sits where M3's drain does
 XMR3C IB2 VC4 RD3 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 30 kohm keeps the replica's capacitance and noise off G3

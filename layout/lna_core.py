@@ -45,15 +45,22 @@ def draw_core(kit_folder=KIT_FOLDER):
         ports[name] = {net: moved(shapes, x, y) for net, shapes in block.ports.items()}
 
     # CHANNEL
-    below = [(net, shape) for stage in ("stage1", "stage2") for net, shapes in ports[stage].items()
-             for shape in shapes if net in TRACKS]
+    below = [(stage, net, index, shape) for stage in ("stage1", "stage2") for net, shapes in ports[stage].items()
+             for index, shape in enumerate(shapes) if net in TRACKS]
     above = [(net, shape) for net, shapes in ports["bias"].items() for shape in shapes
              if net in TRACKS and shape.y0 <= BIAS_Y + 0.01]
     reach = {}
-    for net, shape in below:
+    for stage, net, index, shape in below:
         track_low, track_high = TRACKS[net]
-        riser = draw.box(top, "met3", shape.x0, shape.y0, shape.x1, track_high)
-        draw.via(top, riser.x0, track_low, riser.x1, track_high, "met3", "met4")
+        # a port on a measured current path carries the path on through its riser and via
+        path = getattr(blocks[stage][0], "returns", {}).get((net, index))
+        if path:
+            name, step = path
+            riser = draw.path_box(top, "met3", shape.x0, shape.y0, shape.x1, track_high, name, step, "y")
+            draw.path_via(top, riser.x0, track_low, riser.x1, track_high, "met3", "met4", name, step + 1)
+        else:
+            riser = draw.box(top, "met3", shape.x0, shape.y0, shape.x1, track_high)
+            draw.via(top, riser.x0, track_low, riser.x1, track_high, "met3", "met4")
         reach.setdefault(net, []).append(riser)
     for net, shape in above:
         track_low, track_high = TRACKS[net]

@@ -11,12 +11,23 @@ HEIGHT = 58.0
 EDGE = drawing.IMPLANT  # guard ring outer edge, so that its implant starts at the extent
 RING = 0.6
 
-STACK_X, STACK_Y = 39.7, 9.0  # M3's origin, M4 sits above it
-STACK_PITCH = 6.3  # M3 to M4, keeps the gate bars' npc apart
-REPLICA_X = 56.5
+# M3 AND ITS REPLICA
+# one diffusion: end dummies, M3, tied-off gate, MR3, tied-off gate, M3, end dummies
+ROW_X, ROW_Y = 38.75, 9.0  # first stripe's centre and the diffusion's lower edge
+FINGER = 4.0  # um, M3's and MR3's finger width
+M3_FINGERS = 40
+M3_LEFT = 34  # M3 fingers left of the replica; both groups even, so each ends on VSS
+END_DUMMIES = (4, 3)  # puts MR3's stress term within 1 percent of M3's mean
+BAR_INSET = 0.25  # contacts stop short of a bar's end, clear of a neighbouring tie
+RETURN = "M3RETURN"
+
+STACK_X = 39.7  # M4's origin, above M3
+STACK_PITCH = 5.3  # M3 to M4, keeps the gate bars' npc apart
 LOAD_Y = 22.0
 LOAD_PITCH = 7.0  # clears the rpm spacing between the two strips
 LOAD_LENGTH = 2.24
+COLUMN_X = (38.9, 47.3)  # VSS return to the top edge, between IB2 and D2 on metal 3
+RING_PORT_X = 50.0
 
 
 def pad(cell, shape, left=0.25, right=0.25):
@@ -35,6 +46,154 @@ def comb(cell, x0, x1, y0, y1, tooth=1.0, pitch=2.0):
     return [drawing.box(cell, "met2", x0 + index * step, y0, x0 + index * step + tooth, y1) for index in range(count)]
 
 
+def row_nets():
+    """Each gate's instance ("dummy" for a tied-off gate) and each stripe's net, left to right."""
+    left, right = END_DUMMIES
+    gates, stripes = ["dummy"] * left, ["VSS"] * (left + 1)
+
+    def gain(count):
+        for index in range(count):
+            gates.append("lna_stage2/XM3")
+            stripes.append("S4" if index % 2 == 0 else "VSS")
+
+    gain(M3_LEFT)
+    gates += ["dummy", "lna_stage2/XMR3", "dummy"]
+    stripes += ["VSS", "RD3", "VSS"]
+    gain(M3_FINGERS - M3_LEFT)
+    gates += ["dummy"] * right
+    stripes += ["VSS"] * right
+    return gates, stripes
+
+
+def runs(gates):
+    """(instance, first, last) for each group of neighbouring gates of one instance."""
+    groups = []
+    for index, gate in enumerate(gates):
+        if groups and groups[-1][0] == gate:
+            groups[-1][2] = index
+        else:
+            groups.append([gate, index, index])
+    return [tuple(group) for group in groups]
+
+
+def m3_row():
+    """M3, MR3 and their tied-off gates on one diffusion.
+
+    M3's fingers run into poly bars at both ends, MR3's into a contact of its own at the top. The
+    dummies' and tied-off gates' poly contacts sit at the bottom, each joined in li to a VSS stripe
+    beside it. Stripes rise on metal 1 to metal-2 straps: VSS below the middle, S4 above it, split
+    where RD3 rises.
+    """
+    cell = gdstk.Cell("stage2_m3")
+    gates, nets = row_nets()
+    length = 0.15
+    column = drawing.LICON
+    pitch = drawing.snap(length + 2 * drawing.LICON_GATE + column)
+    centres = [drawing.snap(index * pitch) for index in range(len(nets))]
+    lefts = [drawing.snap(x + column / 2 + drawing.LICON_GATE) for x in centres[:-1]]
+    diff = drawing.box(cell, "diff", -column / 2 - drawing.LICON_DIFF, 0, centres[-1] + column / 2 + drawing.LICON_DIFF, FINGER)
+    margin = drawing.IMPLANT
+    drawing.box(cell, "nsdm", diff.x0 - margin, diff.y0 - margin, diff.x1 + margin, diff.y1 + margin)
+
+    # GATE CONTACTS
+    contact_near = drawing.LICON_POLY_DIFF + 0.01
+    far = contact_near + drawing.LICON + 0.08
+    top = (FINGER + contact_near, FINGER + contact_near + drawing.LICON)
+    bottom = (-contact_near - drawing.LICON, -contact_near)
+    bars = {"top": [], "bottom": []}
+    ends = {}  # gate index: (bottom, top) of its poly
+    terminals = {"g3_top": [], "g3_bottom": []}
+
+    def contacted_bar(x0, x1, rows, inset):
+        """Poly bar x0 x1 on rows, with li, contacts and metal 1 over x0 + inset to x1 - inset."""
+        c0, c1 = rows
+        drawing.box(cell, "poly", x0, c0 - 0.08, x1, c1 + 0.08)
+        li = drawing.box(cell, "li", x0 + inset, c0, x1 - inset, c1)
+        drawing.cuts(cell, "licon", li.x0 + drawing.LI_END, c0, li.x1 - drawing.LI_END, c1, drawing.LICON, drawing.LICON_SPACE)
+        drawing.cuts(cell, "mcon", li.x0 + 0.06, c0, li.x1 - 0.06, c1, 0.17, 0.19)
+        return drawing.box(cell, "met1", li.x0, c0 - 0.03, li.x1, c1 + 0.03)
+
+    for instance, first, last in runs(gates):
+        x0, x1 = lefts[first], lefts[last] + length
+        if instance == "lna_stage2/XM3":
+            terminals["g3_top"].append(contacted_bar(x0, x1, top, BAR_INSET))
+            terminals["g3_bottom"].append(contacted_bar(x0, x1, bottom, BAR_INSET))
+            bars["top"].append((x0, x1))
+            bars["bottom"].append((x0, x1))
+            for index in range(first, last + 1):
+                ends[index] = (-far, FINGER + far)
+        elif instance == "lna_stage2/XMR3":
+            # one contact on a pad, enclosed 0.05 across the finger and 0.08 along it; its li reaches
+            # across instead, to keep clear of the stripes' ends
+            centre = (x0 + x1) / 2
+            c0, c1 = top
+            drawing.box(cell, "poly", centre - 0.135, c0 - 0.08, centre + 0.135, c1 + 0.08)
+            drawing.box(cell, "licon", centre - 0.085, c0, centre + 0.085, c1)
+            drawing.box(cell, "li", centre - 0.165, c0, centre + 0.165, c1)
+            drawing.box(cell, "mcon", centre - 0.085, c0, centre + 0.085, c1)
+            terminals["ib2"] = [drawing.box(cell, "met1", centre - 0.145, c0 - 0.03, centre + 0.145, c1 + 0.03)]
+            bars["top"].append((centre - 0.135, centre + 0.135))
+            ends[first] = (-drawing.POLY_END, FINGER + far)
+        else:
+            # dummies: a bottom bar, joined in li to the VSS stripe at the diffusion's end or beside it
+            if first == last:
+                centre = (x0 + x1) / 2
+                x0, x1 = centre - 0.135, centre + 0.135
+            stripe = first if first == 0 else last + 1
+            if nets[stripe] != "VSS":
+                stripe = first
+            c0, c1 = bottom
+            drawing.box(cell, "poly", x0, c0 - 0.08, x1, c1 + 0.08)
+            drawing.cuts(cell, "licon", x0 + 0.05, c0, x1 - 0.05, c1, drawing.LICON, drawing.LICON_SPACE)
+            tie = centres[stripe]
+            drawing.box(cell, "li", min(x0 - 0.03, tie - column / 2), c0, max(x1 + 0.03, tie + column / 2), c1)
+            drawing.box(cell, "li", tie - column / 2, c0, tie + column / 2, 0.0)
+            bars["bottom"].append((x0, x1))
+            for index in range(first, last + 1):
+                ends[index] = (-far, FINGER + drawing.POLY_END)
+    for side, rows in (("top", top), ("bottom", bottom)):
+        spans = bars[side]
+        drawing.box(cell, "npc", min(x0 for x0, _ in spans) - drawing.NPC, rows[0] - drawing.NPC,
+                    max(x1 for _, x1 in spans) + drawing.NPC, rows[1] + drawing.NPC)
+
+    # FINGERS
+    fingers = []
+    for index, (instance, x0) in enumerate(zip(gates, lefts)):
+        y0, y1 = ends[index]
+        fingers.append(drawing.box(cell, "poly", x0, y0, x0 + length, y1))
+        cell.polygons[-1].set_gds_property(drawing.INSTANCE_PROPERTY, instance)
+
+    # STRIPES AND STRAPS
+    source_band = (0.04, FINGER / 2 - 0.13)
+    drain_band = (FINGER / 2 + 0.04, FINGER - 0.13)
+    stripes = []
+    for index, (net, x) in enumerate(zip(nets, centres)):
+        drawing.cuts(cell, "licon", x - column / 2, drawing.LI_END, x + column / 2, FINGER - drawing.LI_END, drawing.LICON, drawing.LICON_SPACE)
+        drawing.box(cell, "li", x - column / 2, 0.0, x + column / 2, FINGER)
+        drawing.cuts(cell, "mcon", x - column / 2, 0.06, x + column / 2, FINGER - 0.06, 0.17, 0.19)
+        carries = net == "VSS" and "lna_stage2/XM3" in gates[max(0, index - 1):index + 1]
+        if carries:
+            stripe = drawing.path_box(cell, "met1", x - 0.13, 0.0, x + 0.13, FINGER, RETURN, 0, "y")
+            drawing.path_via(cell, stripe.x0, source_band[0], stripe.x1, source_band[1], "met1", "met2", RETURN, 1)
+        else:
+            stripe = drawing.box(cell, "met1", x - 0.13, 0.0, x + 0.13, FINGER)
+            band = source_band if net == "VSS" else drain_band
+            drawing.via(cell, stripe.x0, band[0], stripe.x1, band[1], "met1", "met2")
+        stripes.append(stripe)
+    terminals["source"] = [drawing.box(cell, "met2", stripes[0].x0, source_band[0], stripes[-1].x1, source_band[1])]
+    split = nets.index("RD3")
+    terminals["drain"] = []
+    for group in ([index for index in range(split) if nets[index] == "S4"],
+                  [index for index in range(split, len(nets)) if nets[index] == "S4"]):
+        terminals["drain"].append(drawing.box(cell, "met2", stripes[group[0]].x0, drain_band[0], stripes[group[-1]].x1, drain_band[1]))
+    rd3 = stripes[split]
+    terminals["rd3"] = [drawing.box(cell, "met2", rd3.x0, drain_band[0], rd3.x1, FINGER)]
+    terminals["stripes"] = stripes
+    terminals["fingers"] = fingers
+    terminals["diff"] = [diff]
+    return drawing.Device(cell, terminals)
+
+
 def draw(kit_folder, labels=False):
     cell = gdstk.Cell("lna_stage2")
     kit = drawing.kit_devices({"c2": ("mim", 30, 30), "c3": ("mim", 22, 22),
@@ -44,37 +203,49 @@ def draw(kit_folder, labels=False):
 
     # GUARD RING
     ring = drawing.tap_ring(cell, "p", EDGE, EDGE, WIDTH - EDGE, HEIGHT - EDGE, RING)
-    ring_bottom, ring_top, ring_left = ring[0], ring[1], ring[2]
+    ring_top, ring_left = ring[1], ring[2]
 
     # GAIN STACK AND REPLICA
-    gain = drawing.mos("stage2_m3", "n", 5, 0.15, 32)
-    cascode = drawing.mos("stage2_m4", "n", 5, 0.15, 32)
-    replica = drawing.mos("stage2_mr3", "n", 4, 0.15, 1, ends=1)
-    replica_cascode = drawing.mos("stage2_mr3c", "n", 4, 0.15, 1, ends=1)
-    m3 = drawing.place(cell, gain, STACK_X, STACK_Y)
-    m4 = drawing.place(cell, cascode, STACK_X, STACK_Y + STACK_PITCH)
-    mr3 = drawing.place(cell, replica, REPLICA_X, STACK_Y)
-    mr3c = drawing.place(cell, replica_cascode, REPLICA_X, STACK_Y + STACK_PITCH)
+    # MR3C stands over MR3, its drain stripe on MR3's gate contact
+    m3 = drawing.place(cell, m3_row(), ROW_X, ROW_Y)
+    m4_y = ROW_Y + STACK_PITCH
+    cascode = drawing.mos("stage2_m4", "n", 5, 0.15, 32, instance="lna_stage2/XM4")
+    replica_cascode = drawing.mos("stage2_mr3c", "n", FINGER, 0.15, 1, ends=1, instance="lna_stage2/XMR3C")
+    m4 = drawing.place(cell, cascode, STACK_X, m4_y)
+    ib2_contact = m3["ib2"][0]
+    mr3c = drawing.place(cell, replica_cascode, ib2_contact.cx - replica_cascode.pitch, m4_y)
 
-    # S4 and RD3, short and wide between the stacked devices
-    upper, lower = m3["drain"][-1], m4["source"][0]
-    comb(cell, upper.x0, upper.x1, upper.y0, lower.y1)
-    upper, lower = mr3["drain"][0], mr3c["source"][0]
-    drawing.box(cell, "met2", upper.x0, upper.y0, lower.x1, lower.y1)
+    # S4: M3's drains up to M4's sources, and the group right of the replica over a metal-3 bridge
+    left, right = m3["drain"]
+    lower = m4["source"][0]
+    comb(cell, max(left.x0, lower.x0), min(left.x1, lower.x1), left.y0, lower.y1)
+    bridge_y0 = left.y0 + 0.06
+    drawing.via(cell, left.x1 - 2.4, bridge_y0, left.x1, left.y1, "met2", "met3")
+    drawing.via(cell, right.x0, bridge_y0, right.x1, right.y1, "met2", "met3")
+    drawing.box(cell, "met3", left.x1 - 2.4, bridge_y0, right.x1, right.y1)
 
-    # VSS to the ring and to a tap strip below M3, which keeps M4 within the latch-up distance
-    strip = drawing.tap_strip(cell, "p", STACK_X - 0.1, STACK_Y - 2.0, REPLICA_X + 0.6, STACK_Y - 1.4)
-    source = m3["source"][0]
-    comb(cell, source.x0, source.x1, ring_bottom.y0, source.y1)
-    source = mr3["source"][0]
-    drawing.box(cell, "met2", source.x0, ring_bottom.y0, source.x1, source.y1)
-    drawing.via(cell, m3["source"][0].x0, ring_bottom.y0, source.x1, ring_bottom.y1, "met1", "met2")
-    drawing.via(cell, strip.x0, strip.y0, strip.x1, strip.y1, "met1", "met2")
+    # RD3 and IB2 between the replica and its cascode
+    rd3, source = m3["rd3"][0], mr3c["source"][0]
+    drawing.box(cell, "met2", source.x0, rd3.y0, rd3.x1, source.y1)
+    drawing.box(cell, "met1", ib2_contact.x0, ib2_contact.y0, ib2_contact.x1, mr3c["stripes"][1].y0 + 0.5)
 
-    # G3 strap left of M3, joining both gate bars
-    g3 = drawing.box(cell, "met1", STACK_X - 1.1, m3["gate"][1].y0, STACK_X - 0.5, m3["gate"][0].y1)
-    for bar in m3["gate"]:
-        drawing.box(cell, "met1", g3.x0, bar.y0, bar.x0 + 0.1, bar.y1)
+    # M3 RETURN
+    # the source strap lifts to a metal-3 plate along the row and a column straight up to the VSS port;
+    # the guard ring stays off this path and reaches the VSS track by a port of its own
+    strap = m3["source"][0]
+    plate_y1 = ROW_Y + 1.65  # 0.4 um under the S4 bridge, for the wide-metal spacing
+    drawing.path_via(cell, COLUMN_X[0], strap.y0, strap.x1, plate_y1, "met2", "met3", RETURN, 2)
+    drawing.path_box(cell, "met3", COLUMN_X[0], 2.0, strap.x1, plate_y1, RETURN, 3, "x")
+    drawing.path_box(cell, "met3", COLUMN_X[0], plate_y1, COLUMN_X[1], HEIGHT, RETURN, 4, "y")
+    ports["VSS"] = [drawing.Rect("met3", COLUMN_X[0], HEIGHT - 2.0, COLUMN_X[1], HEIGHT)]
+
+    # a tap strip under M3, tied to the ring, keeps M4 within the latch-up distance
+    drawing.tap_strip(cell, "p", ROW_X - 0.3, ROW_Y - 2.0, WIDTH - EDGE - RING, ROW_Y - 1.4)
+
+    # G3: a strap left of the row joins M3's gate bars
+    upper, lower = m3["g3_top"], m3["g3_bottom"]
+    g3 = drawing.box(cell, "met1", ROW_X - 1.15, lower[0].y0, ROW_X - 0.3, upper[0].y1)
+    drawing.box(cell, "met1", g3.x0, upper[0].y0, upper[0].x1, upper[0].y1)
 
     # VC4 strap right of M4, also taking MR3C's gate
     vc4 = drawing.box(cell, "met1", m4["stripes"][-1].x1 + 0.37, m4["gate"][1].y0, m4["stripes"][-1].x1 + 0.97, m4["gate"][0].y1)
@@ -83,14 +254,10 @@ def draw(kit_folder, labels=False):
     bar = mr3c["gate"][0]
     drawing.box(cell, "met1", vc4.x0, bar.y0, bar.x1, bar.y1)
 
-    # IB2 strap right of the replica: MR3's gate up to MR3C's drain
-    right = mr3["stripes"][-1].x1 + 0.2
-    bar = mr3["gate"][0]
-    ib2 = drawing.box(cell, "met1", right, bar.y0, right + 0.6, mr3c["drain"][0].y1)
-    drawing.box(cell, "met1", bar.x0, bar.y0, ib2.x1, bar.y1)
+    # IB2 right of the replica cascode, up to RG2 on metal 2
     drain = mr3c["drain"][0]
-    drawing.box(cell, "met2", drain.x0, drain.y0, ib2.x1, drain.y1)
-    drawing.via(cell, ib2.x0, drain.y0, ib2.x1, drain.y1, "met1", "met2")
+    ib2_x0 = mr3c["stripes"][-1].x1 + 0.3
+    drawing.box(cell, "met2", drain.x0, drain.y0, ib2_x0 + 0.6, drain.y1)
 
     # COUPLING CAPACITOR
     # D1 on the top plate from the left edge, G3 on the bottom plate toward M3
@@ -101,17 +268,18 @@ def draw(kit_folder, labels=False):
     drawing.box(cell, "met4", 1.6, d1.y0, top.x0 + 1.0, d1.y1)
     ports["D1"] = [d1]
     plate = c2["plate"][0]
-    drawing.box(cell, "met3", plate.x1 - 0.5, STACK_Y + 2.0, g3.x1, STACK_Y + 4.0)
-    drawing.via(cell, g3.x0, STACK_Y + 2.0, g3.x1, STACK_Y + 4.0, "met1", "met3")
+    drawing.box(cell, "met3", plate.x1 - 0.5, ROW_Y + 1.0, g3.x1, ROW_Y + 3.0)
+    drawing.via(cell, g3.x0, ROW_Y + 1.0, g3.x1, ROW_Y + 3.0, "met1", "met3")
 
     # GATE RESISTOR
-    rg2 = drawing.place(cell, kit["rg2"], 37.06, g3.y0)
+    # its low pad on M3's lower gate bar, which runs left past the strap
+    rg2 = drawing.place(cell, kit["rg2"], 37.06, lower[0].y0 - 0.03)
     low, high = rg2["r0"][0], rg2["r1"][0]
-    drawing.box(cell, "met1", low.x0, low.y0, g3.x1, low.y1)
+    drawing.box(cell, "met1", low.x0, lower[0].y0, lower[-1].x1, lower[0].y1)
     high = pad(cell, high, 0.3, 0.3)
     drawing.via(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
-    drawing.box(cell, "met2", high.x0, high.y0, ib2.x1, high.y1)
-    drawing.box(cell, "met2", ib2.x0, drain.y0, ib2.x1, high.y1)
+    drawing.box(cell, "met2", high.x0, high.y0, ib2_x0 + 0.6, high.y1)
+    drawing.box(cell, "met2", ib2_x0, drain.y0, ib2_x0 + 0.6, high.y1)
     ib2_port = port_rect(cell, high.cx - 1.0, HEIGHT - 2.0, high.cx + 1.0, HEIGHT)
     drawing.box(cell, "met3", ib2_port.x0, high.y0, ib2_port.x1, HEIGHT)
     ports["IB2"] = [ib2_port]
@@ -161,14 +329,16 @@ def draw(kit_folder, labels=False):
     # SUPPLY PORTS
     # VDD only passes the block: no device of the stage uses it
     ports["VDD"] = [port_rect(cell, 30.0, HEIGHT - 2.0, 34.0, HEIGHT)]
-    vss = port_rect(cell, 44.0, HEIGHT - 2.0, 48.0, HEIGHT)
-    drawing.via(cell, vss.x0, ring_top.y0, vss.x1, ring_top.y1, "met1", "met3")
-    ports["VSS"] = [vss]
+    quiet = port_rect(cell, RING_PORT_X, HEIGHT - 2.0, RING_PORT_X + 3.0, HEIGHT)
+    drawing.via(cell, quiet.x0, ring_top.y0, quiet.x1, ring_top.y1, "met1", "met3")
+    ports["VSS"].append(quiet)
 
     if labels:
         for net, shapes in ports.items():
             drawing.label(cell, shapes[0].layer, net, shapes[0].cx, shapes[0].cy)
-    return drawing.Block(cell, ports, drawing.extent_of(cell))
+    block = drawing.Block(cell, ports, drawing.extent_of(cell))
+    block.returns = {("VSS", 0): (RETURN, 5)}  # port: its path and the riser's step
+    return block
 
 
 def main():
