@@ -56,8 +56,15 @@ Stage 1
 Stage 2 and the bias block
 --------------------------
 
-- M3 and M4 (32 fingers of 5 um each) are stacked with a short metal-2 S4, the replica and its cascode
-  beside M3. RL2 is two 5.73 x 2.24 um strips in parallel.
+- M3 is 40 fingers of 4 um on one diffusion with its replica MR3, so that MR3's finger sees M3's
+  stress. Left to right: four dummies, 34 M3 fingers, a tied-off gate, MR3, a tied-off gate, 6 M3
+  fingers and three dummies. MR3's stress term, 1/(sa + L/2) + 1/(sb + L/2), is 0.7 percent above the
+  mean of M3's fingers. Every dummy's gate is on VSS, and the one between RD3 and VSS is in the
+  schematic. M4 (32 fingers of 5 um) stands above M3 with a short metal-2 S4, MR3's cascode over MR3.
+  RL2 is two 5.73 x 2.24 um strips in parallel.
+- M3's sources reach the VSS track on metal 3: a plate along the row, an 8.4 um column to the stage's
+  top edge and its own riser, 0.59 ohm in all by the sheet and contact figures. The guard ring carries
+  no source current and joins the track by a port of its own.
 - The bias legs sit side by side in one row and one orientation, in one n-well with an n-tap ring on
   VDD, each with its source resistor standing above it. The L = 1 um legs use 1 to 8 fingers of 19 to
   25.6 um. Long resistors are drawn as series strips whose lengths add up to the schematic's.
