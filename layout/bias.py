@@ -8,27 +8,49 @@ KIT_FOLDER = "build/kit/bias"
 WIDTH = 200.0
 RING = 0.6  # tap ring width
 EDGE = 0.125  # guard ring implant past its tap
-GAP = 0.6  # between neighbouring device cells
 RES_GAP = 1.3  # poly to poly between resistor strips, for rpm.2
 RES_PITCH = 2.85 + RES_GAP
 NARROW_PITCH = 0.69 + RES_GAP + 0.3  # the 0.69 um strips carry 0.29 um of rpm
 PORT = 3.0  # port rectangle depth from the edge
-STRAP_REACH = 1.0  # straps run this far past the diffusion to carry the risers
+METAL3_SPACE = 0.3
 
-# MIRROR LEGS
-# name, fingers, finger width, source resistor segments (um, in series), drain net, gate net
+# MIRROR UNITS
+# Every mirror finger stands alone on a diffusion island of three gates (a tied-off dummy, the
+# finger, a tied-off dummy) and four contact columns (tie, source, drain, tie), so every finger
+# sees the same sa, sb and sd.
+P_UNIT = 12.8  # um, 5 uA at 0.1 V of degeneration
+N_UNIT = 24.0
+UNIT_LENGTH = 1.0
+COLUMN_PITCH = drawing.snap(UNIT_LENGTH + 2 * drawing.LICON_GATE + drawing.LICON)
+COLUMNS = [index * COLUMN_PITCH for index in range(4)]
+GATES = [drawing.snap(x + drawing.LICON / 2 + drawing.LICON_GATE) for x in COLUMNS[:3]]
+ISLAND_EDGE = drawing.LICON / 2 + drawing.LICON_DIFF  # diffusion past the outer columns
+ISLAND_GAP = 0.3
+ISLAND_PITCH = drawing.snap(COLUMNS[-1] + 2 * ISLAND_EDGE + ISLAND_GAP)
+
+# name, units, source resistor segments (um, in series, an odd count so the far end is on top), drain net,
+# gate net; the resistor strips stand above the mirror in this order
 LEGS = [
-    ("xib1_lg", 7, 24.0, [12.11], "IB1", "PGATE"),
-    ("xvbb_src", 1, 25.6, [28.80, 28.80, 28.81], "VBB", "PGATE"),
-    ("xpref", 5, 25.6, [16.28], "PGATE", "PGATE"),
-    ("xib3", 5, 25.6, [16.28], "IB3", "PGATE"),
-    ("xvcas_src", 2, 25.6, [21.28, 21.29], "VCAS", "PGATE"),
-    ("xib2_lg", 2, 19.2, [28.59, 28.60], "IB2", "PGATE"),
-    ("xib1_hg", 8, 19.0, [13.52], "IB1", "GATE_IB1"),
-    ("xib2_hg", 4, 22.4, [23.79], "IB2", "GATE_IB2"),
+    ("xib1_lg", 13, [12.30], "IB1", "PGATE"),
+    ("xvbb_src", 2, [17.28, 17.28, 17.28, 17.28, 17.29], "VBB", "PGATE"),
+    ("xpref", 10, [16.28], "PGATE", "PGATE"),
+    ("xib3", 10, [16.28], "IB3", "PGATE"),
+    ("xvcas_src", 4, [14.19, 14.19, 14.19], "VCAS", "PGATE"),
+    ("xib2_lg", 3, [19.06, 19.06, 19.07], "IB2", "PGATE"),
+    ("xib1_hg", 12, [13.38], "IB1", "GATE_IB1"),
+    ("xib2_hg", 7, [7.93, 7.93, 7.93], "IB2", "GATE_IB2"),
 ]
-BOTTOM_PORTS = {"xib1_lg", "xvbb_src", "xvcas_src"}  # legs whose drain riser is also the port
-PORT_SPACE = 2.0  # between port rectangles on one edge
+SLOTS = 31  # per row, two rows point-symmetric about the array's centre
+DRAINS = ["PGATE", "IB3", "IB1", "IB2", "VCAS", "VBB"]
+GATE_NETS = ["PGATE", "GATE_IB1", "GATE_IB2"]
+BUS_WIDTH_OVER = 0.5  # metal-2 buses, over the islands and in the gate channels
+BUS_PITCH_OVER = 0.9
+GATE_CHANNEL = 1.3 + BUS_PITCH_OVER * (len(GATE_NETS) - 1) + BUS_WIDTH_OVER / 2 + 0.27  # bars to ring
+TAP_SPACE = 0.9  # dummies' bars to the middle n-tap
+
+# drain verticals that are also bottom ports (x0, width), kept where the channel below expects them
+DRAIN_PORTS = {"IB1": (12.42, 2.0), "VBB": (16.81, 2.0), "VCAS": (43.42, 2.0), "IB2": (106.0, 2.0)}
+VERTICALS = {"IB3": 110.0, "PGATE": 112.5, "GATE_IB1": 115.0, "GATE_IB2": 117.5}  # x0, 1 um wide
 
 # metal-4 tracks over the mirror, centre heights; VBB sits on top so that the MIM's plate can drop to it
 TRACKS = {"GATE_IB1": 6.5, "GATE_IB2": 8.5, "PGATE": 10.5, "IB3": 12.5, "IB1": 14.5, "IB2": 16.5,
@@ -69,6 +91,7 @@ def small_mos(name, kind, width, length):
         drawing.box(cell, "li", x - drawing.LICON / 2, 0.0, x + drawing.LICON / 2, width)
         drawing.cuts(cell, "mcon", x - drawing.LICON / 2, 0.06, x + drawing.LICON / 2, width - 0.06, 0.17, 0.19)
         stripes.append(drawing.box(cell, "met1", x - 0.13, 0.0, x + 0.13, width))
+    drawing.tag_fingers(cell, f"lna_bias/{name}")
     return drawing.Device(cell, {"left": [stripes[0]], "right": [stripes[1]], "gate": [gate], "diff": [diff]})
 
 
@@ -76,26 +99,6 @@ def small_mos(name, kind, width, length):
 
 def stack(cell, shape, bottom, top):
     drawing.via(cell, shape.x0, shape.y0, shape.x1, shape.y1, bottom, top)
-
-
-def wide_mos(name, kind, width, fingers):
-    """An L = 1 um MOS with a strap every 2.5 um of finger, so no strap is wider than 3 um (met2.3b)."""
-    return drawing.mos(f"lna_bias_{name}", kind, width, 1.0, fingers, ends=1, dummies=True,
-                       straps=max(1, int(width // 2.5)))
-
-
-def straps(cell, mos):
-    """Stretch a MOS's metal-2 straps: sources left and drains right past the diffusion."""
-    sources = [drawing.box(cell, "met2", s.x0 - STRAP_REACH, s.y0, s.x1, s.y1) for s in mos["source"]]
-    drains = [drawing.box(cell, "met2", d.x0, d.y0, d.x1 + STRAP_REACH, d.y1) for d in mos["drain"]]
-    return sources, drains
-
-
-def land(cell, riser, strap_list):
-    """Via2 from a metal-3 riser onto every strap under it."""
-    for strap in strap_list:
-        stack(cell, drawing.Rect("", max(riser.x0, strap.x0), strap.y0, min(riser.x1, strap.x1), strap.y1),
-              "met2", "met3")
 
 
 def via1(cell, x, y):
@@ -110,11 +113,38 @@ def track_box(net, x0, x1):
     return drawing.Rect("met4", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
 
 
+class Lanes:
+    """The metal-3 verticals drawn so far; a new one must keep its distance from every other net's."""
+
+    def __init__(self):
+        self.taken = []
+
+    def clashes(self, net, x0, x1, y0, y1):
+        return [(other, a, b) for other, a, b, c, d in self.taken
+                if other != net and a < x1 + METAL3_SPACE and x0 < b + METAL3_SPACE
+                and c < y1 + METAL3_SPACE and y0 < d + METAL3_SPACE]
+
+    def claim(self, net, x0, x1, y0, y1):
+        clashes = self.clashes(net, x0, x1, y0, y1)
+        assert not clashes, (net, x0, x1, clashes)
+        self.taken.append((net, x0, x1, y0, y1))
+
+    def free(self, net, width, y0, y1, start, stop):
+        """The lowest x0 in start..stop where a vertical of width fits, or None."""
+        x0 = start
+        while x0 <= stop + 1e-6:
+            if not self.clashes(net, x0, x0 + width, y0, y1):
+                return drawing.snap(x0)
+            x0 += 0.05
+        return None
+
+
 class Router:
     """Metal-3 risers onto the metal-4 tracks; each track spans the risers that land on it."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, lanes):
         self.cell = cell
+        self.lanes = lanes
         self.spans = {}
 
     def riser(self, net, x0, x1, y0, y1=None):
@@ -122,10 +152,11 @@ class Router:
         track = track_box(net, x0, x1)
         top = track.y1 if y1 is None else max(y1, track.y1)
         bottom = min(y0, track.y0)
+        self.lanes.claim(net, x0, x1, bottom, top)
         shape = drawing.box(self.cell, "met3", x0, bottom, x1, top)
         stack(self.cell, track, "met3", "met4")
-        low, high = self.spans.get(net, (x0, x1))
-        self.spans[net] = (min(low, x0), max(high, x1))
+        self.reach(net, x0)
+        self.reach(net, x1)
         return shape
 
     def reach(self, net, x):
@@ -136,6 +167,89 @@ class Router:
         for net, (x0, x1) in self.spans.items():
             track = track_box(net, x0, x1)
             drawing.box(self.cell, "met4", track.x0, track.y0, track.x1, track.y1)
+
+
+# UNIT ISLANDS
+
+def island(cell, kind, x, y, width, flip, tags):
+    """One unit island with its column 0 at x and its diffusion from y to y + width.
+
+    The finger's poly bar is below the diffusion and the dummies' bars above it (the other way round
+    when flip is set). The dummies' bars tie to the outer columns on local interconnect. tags names the
+    three gates' instances, left to right. Returns the four column stripes and the finger's metal-1 pad.
+    """
+    def at(x0, y0, x1, y1):
+        if flip:
+            y0, y1 = width - y1, width - y0
+        return x + x0, y + y0, x + x1, y + y1
+
+    near, contact_near = 0.12, (drawing.LICON_POLY_DIFF + 0.01 if kind == "n" else 0.245)
+    far = contact_near + drawing.LICON + 0.08
+    drawing.box(cell, "diff", *at(COLUMNS[0] - ISLAND_EDGE, 0, COLUMNS[-1] + ISLAND_EDGE, width))
+
+    # FINGERS
+    for index, (gate, tag) in enumerate(zip(GATES, tags)):
+        low, high = (-far, width + drawing.POLY_END) if index == 1 else (-drawing.POLY_END, width + far)
+        drawing.box(cell, "poly", *at(gate, low, gate + UNIT_LENGTH, high))
+        cell.polygons[-1].set_gds_property(drawing.INSTANCE_PROPERTY, tag)
+
+    # POLY BARS
+    pad = None
+    for index, gate in enumerate(GATES):
+        x0, x1 = gate - 0.05, gate + UNIT_LENGTH + 0.05
+        if index == 1:
+            bar, contacts = (-far, -near), (-contact_near - drawing.LICON, -contact_near)
+        else:
+            bar, contacts = (width + near, width + far), (width + contact_near, width + contact_near + drawing.LICON)
+        drawing.box(cell, "poly", *at(x0, bar[0], x1, bar[1]))
+        drawing.cuts(cell, "licon", *at(x0 + drawing.LI_END, contacts[0], x1 - drawing.LI_END, contacts[1]),
+                     drawing.LICON, drawing.LICON_SPACE)
+        drawing.box(cell, "npc", *at(x0 - drawing.NPC + 0.05, contacts[0] - drawing.NPC,
+                                     x1 + drawing.NPC - 0.05, contacts[1] + drawing.NPC))
+        if index == 1:
+            drawing.box(cell, "li", *at(x0, contacts[0], x1, contacts[1]))
+            middle = gate + UNIT_LENGTH / 2
+            drawing.cuts(cell, "mcon", *at(middle - 0.27, contacts[0], middle + 0.27, contacts[1]), 0.17, 0.19)
+            pad = drawing.box(cell, "met1", *at(middle - 0.33, contacts[0] - 0.03, middle + 0.33, contacts[1] + 0.03))
+        else:
+            column = COLUMNS[0] if index == 0 else COLUMNS[-1]
+            left, right = (column - drawing.LICON / 2, x1) if index == 0 else (x0, column + drawing.LICON / 2)
+            drawing.box(cell, "li", *at(left, contacts[0], right, contacts[1]))
+            drawing.box(cell, "li", *at(column - drawing.LICON / 2, width, column + drawing.LICON / 2, contacts[1]))
+
+    # COLUMNS
+    stripes = []
+    half = drawing.LICON / 2
+    for column in COLUMNS:
+        drawing.cuts(cell, "licon", *at(column - half, drawing.LI_END, column + half, width - drawing.LI_END),
+                     drawing.LICON, drawing.LICON_SPACE)
+        drawing.box(cell, "li", *at(column - half, 0, column + half, width))
+        drawing.cuts(cell, "mcon", *at(column - half, 0.06, column + half, width - 0.06), 0.17, 0.19)
+        stripes.append(drawing.box(cell, "met1", *at(column - 0.13, 0, column + 0.13, width)))
+    return stripes, pad
+
+
+def arrange(legs, slots):
+    """Legs on two rows of slots, row 1 the point reflection of row 0, so every leg's pairs share the
+    array's centre. The odd units and a filler (None) take the middle slots."""
+    grid = [[None] * slots for _ in range(2)]
+    middle = slots // 2
+    odd = [name for units, name in sorted(((units, name) for name, units, *_ in legs if units % 2), reverse=True)]
+    singles = [(0, middle - 1), (1, middle), (0, middle), (1, middle + 1)]
+    for (row, column), name in zip(singles, odd):
+        grid[row][column] = name
+    used = {column for row, column in singles if row == 0} | {slots - 1 - column for row, column in singles if row == 1}
+    free = [column for column in range(slots) if column not in used]
+    wishes = []
+    for name, units, *_ in legs:
+        pairs = units // 2
+        wishes += [((index + 0.5) * len(free) / pairs, name) for index in range(pairs)]
+    wishes.sort()
+    assert len(wishes) == len(free), (len(wishes), len(free))
+    for column, (_, name) in zip(free, wishes):
+        grid[0][column] = name
+        grid[1][slots - 1 - column] = name
+    return grid
 
 
 # MODE DECODE AND HG SWITCHES
@@ -161,244 +275,10 @@ BUS_WIDTH = 0.4
 DEVICE_SPACE = 1.2
 
 
-# BLOCK
-
-def draw(kit_folder, labels=False):
-    cell = gdstk.Cell("lna_bias")
-    router = Router(cell)
-    ports = {name: [] for name in ("IREF", "LOGAIN", "IB1", "IB2", "IB3", "VCAS", "VBB", "LGEN", "HGEN", "VDD", "VSS")}
-
-    # KIT DEVICES
-    requests = {}
-    for _, _, _, segments, _, _ in LEGS:
-        for length in segments:
-            requests[f"r285_{round(length * 100)}"] = ("res", 2.85, length)
-    requests["rref"] = ("res", 2.85, 7.51)
-    requests["rsink"] = ("res", 2.85, 16.08)
-    requests["rcas_a"] = ("res", 0.69, 17.99)  # 35.99 um in two strips
-    requests["rcas_b"] = ("res", 0.69, 18.00)
-    requests["rbb_a"] = ("res", 0.69, 20.64)  # 41.29 um in two strips
-    requests["rbb_b"] = ("res", 0.69, 20.65)
-    requests["cbb"] = ("mim", 22.2, 22.2)
-    kit = drawing.kit_devices(requests, kit_folder)
-
-    # PFET MIRROR
-    # legs are turned 180 degrees: gate bar at the bottom, drain straps low, source straps high
-    well_x0 = 1.6
-    ntap_x0 = ntap_y0 = well_x0 + drawing.NWELL_PDIFF
-    gate_line = (ntap_y0 + RING + 0.6, ntap_y0 + RING + 0.6 + 0.785)
-    diff_y = gate_line[1] + 0.215
-    tallest = max(width for _, _, width, _, _, _ in LEGS)
-    ntap_y1 = diff_y + tallest + drawing.POLY_END + 0.37 + RING
-    res_y = ntap_y1 + 0.9
-
-    pfet_cursor = ntap_x0 + RING + 0.5
-    res_cursor = pfet_cursor
-    placed = []
-    for name, fingers, width, segments, drain_net, gate_net in LEGS:
-        device = wide_mos(name, "p", width, fingers)
-        (bx0, _), (bx1, _) = device.cell.bounding_box()
-        strap = device.source[0]
-
-        # the source riser slides along the straps to meet the strip cursor; the leg moves only when it must
-        left = pfet_cursor
-        while True:
-            strap_x0, strap_x1 = left + bx1 - strap.x1, left + bx1 - strap.x0
-            riser_x = max(strap_x0 - STRAP_REACH, res_cursor + 0.1)
-            if gate_net != "PGATE":
-                centre = (strap_x0 + strap_x1) / 2
-                if riser_x + 1.0 + 0.4 > centre - 0.5 and riser_x < centre + 0.5 + 0.4:
-                    riser_x = centre + 0.9
-            overshoot = riser_x - (strap_x1 + STRAP_REACH - 2.4)
-            if overshoot <= 0:
-                break
-            left = drawing.snap(left + overshoot)
-        riser_x = drawing.snap(riser_x)
-        mos = drawing.place(cell, device, left + bx1, diff_y + width, rotation=180)
-        pfet_cursor = left + (bx1 - bx0) + GAP
-
-        strips = []
-        x = riser_x - 0.1
-        for length in segments:
-            strips.append(drawing.place(cell, kit[f"r285_{round(length * 100)}"], x, res_y))
-            x += RES_PITCH
-        res_cursor = x
-        placed.append((name, mos, strips, drain_net, gate_net, riser_x))
-
-    ntap_x1 = max(pfet_cursor, res_cursor) + 0.5
-    drawing.box(cell, "nwell", well_x0, well_x0, ntap_x1 + drawing.NWELL_PDIFF, ntap_y1 + drawing.NWELL_PDIFF)
-    ntap_bottom, ntap_top, ntap_left, ntap_right = drawing.tap_ring(cell, "n", ntap_x0, ntap_y0, ntap_x1, ntap_y1, RING)
-
-    pgate = [mos for _, mos, _, _, gate, _ in placed if gate == "PGATE"]
-    drawing.box(cell, "met1", min(m["gate"][0].x0 for m in pgate), gate_line[0],
-                max(m["gate"][0].x1 for m in pgate), gate_line[1])
-
-    res_top = max(strip["r1"][0].y1 for _, _, strips, _, _, _ in placed for strip in strips)
-    vdd_bar = drawing.box(cell, "met1", ntap_left.x0, res_top + 0.2, res_cursor - RES_GAP, res_top + 0.8)
-    drawing.box(cell, "met1", ntap_left.x0, ntap_top.y0, ntap_left.x1, vdd_bar.y1)
-
-    height = drawing.snap(vdd_bar.y1 + 0.4 + RING + EDGE)
-    ring = drawing.tap_ring(cell, "p", EDGE, EDGE, WIDTH - EDGE, height - EDGE, RING)
-    ring_bottom, ring_top = ring[0], ring[1]
-
-    for name, mos, strips, drain_net, gate_net, riser_x in placed:
-        sources, drains = straps(cell, mos)
-
-        # source riser on metal 3 to the first strip
-        pad = strips[0]["r0"][0]
-        x0 = riser_x
-        riser = drawing.box(cell, "met3", x0, min(s.y0 for s in sources), x0 + 1.0, pad.y1)
-        stack(cell, drawing.Rect("", x0, pad.y0, x0 + 1.0, pad.y1), "met1", "met3")
-        land(cell, riser, sources)
-
-        # series links alternate top and bottom, the far end goes to VDD
-        for index in range(1, len(strips)):
-            end = "r1" if index % 2 else "r0"
-            a, b = strips[index - 1][end][0], strips[index][end][0]
-            drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
-        if len(strips) % 2:
-            pad = strips[-1]["r1"][0]
-            drawing.box(cell, "met1", pad.x0, pad.y1 - 0.5, pad.x1, vdd_bar.y0 + 0.1)
-        else:
-            pad = strips[-1]["r0"][0]
-            drawing.box(cell, "met1", pad.x0, ntap_top.y0 + 0.1, pad.x1, pad.y0 + 0.5)
-
-        # drain riser on the right-hand strap ends
-        x1 = drains[0].x1
-        low, high = min(d.y0 for d in drains), max(d.y1 for d in drains)
-        if name in BOTTOM_PORTS:
-            riser = router.riser(drain_net, x1 - 1.0, x1, 0.0, high)
-            drawing.box(cell, "met3", x1 - 2.0, 0.0, x1, PORT)
-            ports[drain_net].append(drawing.Rect("met3", x1 - 2.0, 0.0, x1, PORT))
-        elif drain_net == "PGATE":
-            riser = router.riser("PGATE", x1 - 1.0, x1, gate_line[0], high)
-            stack(cell, drawing.Rect("", x1 - 1.0, gate_line[0], x1, gate_line[1]), "met1", "met3")
-        else:
-            riser = router.riser(drain_net, x1 - 1.0, x1, low, high)
-        land(cell, riser, drains)
-
-        # the HG legs' own gates, risen from the middle of the leg
-        if gate_net != "PGATE":
-            gate_bar = mos["gate"][0]
-            patch = drawing.box(cell, "met1", gate_bar.x0, gate_line[0], gate_bar.x1, gate_line[1])
-            x0 = drawing.snap(patch.cx - 0.5)
-            router.riser(gate_net, x0, x0 + 1.0, gate_line[0])
-            stack(cell, drawing.Rect("", x0, patch.y0, x0 + 1.0, patch.y1), "met1", "met3")
-
-    # VDD port on the tap ring's lower right corner
-    x0 = ntap_right.x0
-    router.riser("VDD", x0, x0 + 4.0, 0.0)
-    stack(cell, drawing.Rect("", x0, ntap_bottom.y0, ntap_right.x1, ntap_bottom.y1), "met1", "met3")
-    stack(cell, drawing.Rect("", x0, 8.0, ntap_right.x1, 16.0), "met1", "met3")  # and up the right side
-    ports["VDD"].append(drawing.Rect("met3", x0, 0.0, x0 + 4.0, PORT))
-    column_x = x0 + 4.0 + 1.0
-
-    # REFERENCE
-    # xref and xsink on the substrate, drain tops level, source resistors straight below
-    res_bottom = EDGE + RING + 0.9
-    ref_top = 47.3
-    ref = wide_mos("xref", "n", 24.0, 2)
-    sink = wide_mos("xsink", "n", 24.28, 1)
-    (rx0, _), (rx1, _) = ref.cell.bounding_box()
-    (sx0, _), _ = sink.cell.bounding_box()
-    xref = drawing.place(cell, ref, column_x - rx0, ref_top - 24.0)
-    xsink = drawing.place(cell, sink, column_x + (rx1 - rx0) + GAP - sx0, ref_top - 24.28)
-    pair = []
-    for mos, key in ((xref, "rref"), (xsink, "rsink")):
-        sources, drains = straps(cell, mos)
-        x0 = sources[0].x0
-        res = drawing.place(cell, kit[key], x0 - 0.1, res_bottom)
-        pad = res["r1"][0]
-        riser = drawing.box(cell, "met3", x0, pad.y0, x0 + 1.0, max(s.y1 for s in sources))
-        stack(cell, drawing.Rect("", x0, pad.y0, x0 + 1.0, pad.y1), "met1", "met3")
-        land(cell, riser, sources)
-        pad = res["r0"][0]
-        drawing.box(cell, "met1", pad.x0, EDGE + 0.1, pad.x1, pad.y0 + 0.5)
-        pair.append((drains, res))
-    (ref_drains, rref), (sink_drains, rsink) = pair
-    assert rsink["extent"][0].x0 - rref["extent"][0].x1 >= 0.84
-
-    # IREF: both gates and the xref drain, up to the top edge
-    gates = drawing.box(cell, "met1", xref["gate"][0].x0, xref["gate"][0].y0, xsink["gate"][0].x1,
-                        xref["gate"][0].y0 + 0.9)
-    x1 = ref_drains[0].x1
-    riser = drawing.box(cell, "met3", x1 - 1.0, min(d.y0 for d in ref_drains), x1, height)
-    land(cell, riser, ref_drains)
-    stack(cell, drawing.Rect("", x1 - 1.0, gates.y0, x1, gates.y1), "met1", "met3")
-    drawing.box(cell, "met3", x1 - 2.0, height - PORT, x1, height)
-    ports["IREF"].append(drawing.Rect("met3", x1 - 2.0, height - PORT, x1, height))
-
-    # PGATE from the xsink drain down to its track
-    x1 = sink_drains[0].x1
-    riser = router.riser("PGATE", x1 - 1.0, x1, TRACKS["PGATE"], max(d.y1 for d in sink_drains))
-    land(cell, riser, sink_drains)
-
-    # substrate tap beside the pair, standing on the guard ring
-    tap_x = drawing.snap(max(sink_drains[0].x1, rsink["extent"][0].x1) + 1.0)
-    drawing.tap_strip(cell, "p", tap_x, EDGE + RING, tap_x + RING, ref_top)
-
-    # VSS, HGEN and LGEN ports
-    x0 = tap_x + RING + 1.5
-    stack(cell, drawing.Rect("", x0, ring_bottom.y0, x0 + 4.0, ring_bottom.y1), "met1", "met3")
-    drawing.box(cell, "met3", x0, 0.0, x0 + 4.0, PORT)
-    ports["VSS"].append(drawing.Rect("met3", x0, 0.0, x0 + 4.0, PORT))
-    x0 += 4.0 + PORT_SPACE
-    for net in ("HGEN", "LGEN"):
-        router.riser(net, x0, x0 + 2.0, 0.0)
-        ports[net].append(drawing.Rect("met3", x0, 0.0, x0 + 2.0, PORT))
-        x0 += 2.0 + PORT_SPACE
-    assert x0 - PORT_SPACE <= 120.0, x0
-
-    # IB2 AND CASCODE DIODE
-    x0 = max(x0, 125.5)
-    router.riser("IB2", x0, x0 + 2.0, 0.0)
-    ports["IB2"].append(drawing.Rect("met3", x0, 0.0, x0 + 2.0, PORT))
-    x0 += 2.0 + 2.0
-    vcas = router.riser("VCAS", x0, x0 + 2.0, 0.0)
-    ports["VCAS"].append(drawing.Rect("met3", x0, 0.0, x0 + 2.0, PORT))
-
-    # diode: left stripe and gate to VCAS, right stripe to the resistor
-    diode = drawing.place(cell, small_mos("xvcas_diode", "n", 1.0, 0.15), vcas.x1 + 0.5, 2.0)
-    left, right, gate = diode["left"][0], diode["right"][0], diode["gate"][0]
-    drawing.box(cell, "met1", vcas.x0 + 0.2, left.y0, left.x1, gate.y1)
-    stack(cell, drawing.Rect("", vcas.x0 + 0.2, left.y0, vcas.x1 - 0.2, left.y0 + 1.0), "met1", "met3")
-    cas_x = drawing.snap(diode["diff"][0].x1 + 1.0)
-    rcas_a = drawing.place(cell, kit["rcas_a"], cas_x, res_bottom)
-    rcas_b = drawing.place(cell, kit["rcas_b"], cas_x + NARROW_PITCH, res_bottom)
-    pad = rcas_a["r0"][0]
-    drawing.box(cell, "met1", right.x0, right.y0, pad.x1, right.y1)
-    a, b = rcas_a["r1"][0], rcas_b["r1"][0]
-    drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
-    pad = rcas_b["r0"][0]
-    drawing.box(cell, "met1", pad.x0, EDGE + 0.1, pad.x1, pad.y0 + 0.5)
-
-    # BODY BIAS
-    # xrbb over the cascode resistor, the MIM to its right; VBB drops to the top track
-    bb_y = 36.0
-    rbb_a = drawing.place(cell, kit["rbb_a"], cas_x, bb_y)
-    rbb_b = drawing.place(cell, kit["rbb_b"], cas_x + NARROW_PITCH, bb_y)
-    a, b = rbb_a["r1"][0], rbb_b["r1"][0]
-    drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
-    pad = rbb_a["r0"][0]
-    stack(cell, pad, "met1", "met3")
-    router.riser("VBB", pad.x1 - 1.0, pad.x1, pad.y0, pad.y1)
-    mim_x = drawing.snap(rbb_b["extent"][0].x1 + 3.0)
-    mim = drawing.place(cell, kit["cbb"], mim_x, bb_y)
-    plate, top = mim["plate"][0], mim["top"][0]
-    pad = rbb_b["r0"][0]
-    stack(cell, pad, "met1", "met3")
-    drawing.box(cell, "met3", pad.x0, pad.y0, plate.x0 + 0.5, pad.y1)
-    x0 = plate.x0 + 4.0
-    drawing.box(cell, "met3", x0, plate.y1 - 1.0, x0 + 4.0, ring_top.y1)
-    stack(cell, drawing.Rect("", x0, ring_top.y0, x0 + 4.0, ring_top.y1), "met1", "met3")
-    x0 = top.x0 + 4.0
-    drawing.box(cell, "met4", x0, TRACKS["VBB"], x0 + 2.0, top.y0 + 1.0)
-    router.reach("VBB", x0 + 2.0)
-
-    # MODE DECODE AND HG SWITCHES
-    # one row: source and drain stubs drop to metal-2 buses below, gate stubs rise to buses above
-    row_y = 8.0
-    cluster_x0 = drawing.snap(rcas_b["extent"][0].x1 + 1.5)
+def decode(cell, router, lanes, ports, cluster_x0, tap, height):
+    """One row over the band's tap: source and drain stubs drop to metal-2 buses below, gate stubs
+    rise to buses above. Returns the row's right end."""
+    row_y = drawing.snap(tap.y1 + 1.6 + BUS_PITCH * len(LOWER_BUSES))
     lower_y = {net: row_y - 1.2 - BUS_PITCH * index for index, net in enumerate(LOWER_BUSES)}
     upper_y = {net: row_y + 5.0 + 1.1 + BUS_PITCH * index for index, net in enumerate(UPPER_BUSES)}
     cursor = cluster_x0 + 0.5
@@ -421,7 +301,7 @@ def draw(kit_folder, labels=False):
         for side, net in (("left", left_net), ("right", right_net)):
             stripe = device[side][0]
             if net == "VSS":
-                drawing.box(cell, "met1", stripe.x0, EDGE + 0.1, stripe.x1, stripe.y0 + 0.1)
+                drawing.box(cell, "met1", stripe.x0, tap.y1 - 0.1, stripe.x1, stripe.y0 + 0.1)
             elif net in lower_y:
                 drawing.box(cell, "met1", stripe.x0, lower_y[net] - 0.16, stripe.x1, stripe.y0 + 0.1)
                 via1(cell, stripe.cx, lower_y[net])
@@ -439,7 +319,7 @@ def draw(kit_folder, labels=False):
     for net, y in upper_y.items():
         drawing.box(cell, "met2", cluster_x0, y - BUS_WIDTH / 2, cluster_x1, y + BUS_WIDTH / 2)
 
-    # risers from the buses to the tracks, and LOGAIN to the top edge past the MIM
+    # risers from the buses down to the tracks, and LOGAIN to the top edge
     x0 = cluster_x0 + 0.5
     for net in ("VDD", "HGEN", "LGEN", "PGATE", "GATE_IB1", "GATE_IB2"):
         top = upper_y.get(net, lower_y[net])
@@ -448,22 +328,305 @@ def draw(kit_folder, labels=False):
             if y is not None:
                 stack(cell, drawing.Rect("", x0, y - BUS_WIDTH / 2, x0 + 0.6, y + BUS_WIDTH / 2), "met2", "met3")
         x0 += 1.5
-    x0 = drawing.snap(plate.x1 + 2.0)
-    assert x0 + 0.6 < cluster_x1, (x0, cluster_x1)
+    x0 = drawing.snap(x0 + 0.5)
+    lanes.claim("LOGAIN", x0, x0 + 2.0, lower_y["LOGAIN"] - BUS_WIDTH / 2, height)
     drawing.box(cell, "met3", x0, lower_y["LOGAIN"] - BUS_WIDTH / 2, x0 + 2.0, height)
     for y in (lower_y["LOGAIN"], upper_y["LOGAIN"]):
         stack(cell, drawing.Rect("", x0, y - BUS_WIDTH / 2, x0 + 2.0, y + BUS_WIDTH / 2), "met2", "met3")
     ports["LOGAIN"].append(drawing.Rect("met3", x0, height - PORT, x0 + 2.0, height))
+    return cluster_x1
+
+
+# BLOCK
+
+def draw(kit_folder, labels=False):
+    cell = gdstk.Cell("lna_bias")
+    lanes = Lanes()
+    router = Router(cell, lanes)
+    ports = {name: [] for name in ("IREF", "LOGAIN", "IB1", "IB2", "IB3", "VCAS", "VBB", "LGEN", "HGEN", "VDD", "VSS")}
+
+    # KIT DEVICES
+    requests = {}
+    for _, _, segments, _, _ in LEGS:
+        for length in segments:
+            requests[f"r285_{round(length * 100)}"] = ("res", 2.85, length)
+    requests["rref"] = ("res", 2.85, 7.51)
+    requests["rsink"] = ("res", 2.85, 15.95)
+    requests["rcas_a"] = ("res", 0.69, 17.99)  # 35.99 um in two strips
+    requests["rcas_b"] = ("res", 0.69, 18.00)
+    for key, length in (("rbb_a", 13.76), ("rbb_b", 13.76), ("rbb_c", 13.77)):  # 41.29 um in three strips
+        requests[key] = ("res", 0.69, length)
+    requests["cbb"] = ("mim", 22.2, 22.2)
+    kit = drawing.kit_devices(requests, kit_folder)
+
+    # PFET MIRROR
+    # row A has its fingers' bars below and its dummies' bars above, row B is turned over; the two
+    # dummy sides share an n-tap strip, and each row's gate buses run between its bars and the ring
+    well_x0 = 1.6
+    ntap_x0 = ntap_y0 = well_x0 + drawing.NWELL_PDIFF
+    first_column = ntap_x0 + RING + 0.5 + ISLAND_EDGE
+    islands_per_row = SLOTS + 2
+    last_column = first_column + (islands_per_row - 1) * ISLAND_PITCH
+    ntap_x1 = drawing.snap(last_column + COLUMNS[-1] + ISLAND_EDGE + 0.5 + RING)
+    row_a = drawing.snap(ntap_y0 + RING + GATE_CHANNEL)
+    middle_tap = (row_a + P_UNIT + TAP_SPACE, row_a + P_UNIT + TAP_SPACE + RING)
+    row_y = [row_a, middle_tap[1] + TAP_SPACE]
+    ntap_y1 = drawing.snap(row_y[1] + P_UNIT + GATE_CHANNEL + RING)
+    gate_bus_y = {}
+    for index, net in enumerate(GATE_NETS):
+        gate_bus_y[(0, net)] = row_y[0] - 1.3 - BUS_PITCH_OVER * index
+        gate_bus_y[(1, net)] = row_y[1] + P_UNIT + 1.3 + BUS_PITCH_OVER * index
+    over_nets = [name for name, *_ in LEGS] + DRAINS  # sources by leg name, then drains
+    over_y = {(row, net): row_y[row] + 0.3 + BUS_WIDTH_OVER / 2 + BUS_PITCH_OVER * index
+              for row in (0, 1) for index, net in enumerate(over_nets)}
+    assert over_y[(0, over_nets[-1])] + BUS_WIDTH_OVER / 2 <= row_y[0] + P_UNIT - 0.2
+
+    drawing.box(cell, "nwell", well_x0, well_x0, ntap_x1 + drawing.NWELL_PDIFF, ntap_y1 + drawing.NWELL_PDIFF)
+    ntap_bottom, ntap_top, ntap_left, ntap_right = drawing.tap_ring(cell, "n", ntap_x0, ntap_y0, ntap_x1, ntap_y1, RING)
+    tap = drawing.tap_strip(cell, "n", ntap_left.x1, middle_tap[0], ntap_right.x0, middle_tap[1])
+    for row in (0, 1):
+        drawing.box(cell, "psdm", first_column - ISLAND_EDGE - drawing.IMPLANT, row_y[row] - drawing.IMPLANT,
+                    last_column + COLUMNS[-1] + ISLAND_EDGE + drawing.IMPLANT, row_y[row] + P_UNIT + drawing.IMPLANT)
+
+    legs = {name: (drain, gate) for name, _, _, drain, gate in LEGS}
+    grid = arrange(LEGS, SLOTS)
+    bus_x = (first_column - 0.13, last_column + COLUMNS[-1] + 0.13)
+    for row in (0, 1):
+        flip = row == 1
+        names = [None] + grid[row] + [None]
+        for index, name in enumerate(names):
+            x = first_column + index * ISLAND_PITCH
+            tags = ["dummy", f"lna_bias/{name}" if name else "dummy", "dummy"]
+            stripes, pad = island(cell, "p", x, row_y[row], P_UNIT, flip, tags)
+
+            # ties up or down to the middle tap; a dummy island is VDD throughout
+            ties = stripes if name is None else [stripes[0], stripes[-1]]
+            for stripe in ties:
+                if flip:
+                    drawing.box(cell, "met1", stripe.x0, tap.y1 - 0.1, stripe.x1, stripe.y0 + 0.1)
+                else:
+                    drawing.box(cell, "met1", stripe.x0, stripe.y1 - 0.1, stripe.x1, tap.y0 + 0.1)
+            if name is None:
+                ring = ntap_top if flip else ntap_bottom
+                drawing.box(cell, "met1", pad.cx - 0.13, min(pad.y0, ring.cy), pad.cx + 0.13, max(pad.y1, ring.cy))
+                continue
+
+            drain, gate = legs[name]
+            bus = gate_bus_y[(row, gate)]
+            drawing.box(cell, "met1", pad.cx - 0.13, min(pad.y0, bus), pad.cx + 0.13, max(pad.y1, bus))
+            via1(cell, pad.cx, bus)
+            via1(cell, stripes[1].cx, over_y[(row, name)])
+            via1(cell, stripes[2].cx, over_y[(row, drain)])
+
+    # one bus a net in each row and channel, sources under their leg's name
+    buses = {}
+    for (row, net), y in list(gate_bus_y.items()) + list(over_y.items()):
+        half = BUS_WIDTH_OVER / 2
+        buses.setdefault(net, []).append(drawing.box(cell, "met2", bus_x[0], y - half, bus_x[1], y + half))
+
+    def land(x0, x1, shapes):
+        for shape in shapes:
+            stack(cell, drawing.Rect("", x0, shape.y0, x1, shape.y1), "met2", "met3")
+
+    # drain and gate verticals
+    for net, (x0, width) in DRAIN_PORTS.items():
+        top = max(bus.y1 for bus in buses[net])
+        lanes.claim(net, x0, x0 + width, 0.0, top)
+        drawing.box(cell, "met3", x0, 0.0, x0 + width, top)
+        land(x0, x0 + width, buses[net])
+        ports[net].append(drawing.Rect("met3", x0, 0.0, x0 + width, PORT))
+        if net in ("VCAS", "VBB"):
+            router.riser(net, x0, x0 + width, 0.0, top)
+    for net, x0 in VERTICALS.items():
+        low, high = min(bus.y0 for bus in buses[net]), max(bus.y1 for bus in buses[net])
+        router.riser(net, x0, x0 + 1.0, low, high)
+        land(x0, x0 + 1.0, buses[net])
+
+    # bottom ports that only reach their tracks, and the supplies
+    x0 = 73.73
+    router.riser("VDD", x0, x0 + 4.0, 0.0)
+    stack(cell, drawing.Rect("", x0, ntap_bottom.y0, x0 + 4.0, ntap_bottom.y1), "met1", "met3")
+    ports["VDD"].append(drawing.Rect("met3", x0, 0.0, x0 + 4.0, PORT))
+    for net, x0 in (("HGEN", 97.21), ("LGEN", 101.21)):
+        router.riser(net, x0, x0 + 2.0, 0.0)
+        ports[net].append(drawing.Rect("met3", x0, 0.0, x0 + 2.0, PORT))
+
+    # SOURCE RESISTORS
+    # each leg's strips stand above the mirror; the source vertical slides along the first strip's pad,
+    # and the strips move right only when no place on the pad is free
+    band_tap_y = (drawing.snap(ntap_y1 + drawing.NWELL_PDIFF + 0.4), drawing.snap(ntap_y1 + drawing.NWELL_PDIFF + 0.4 + RING))
+    res_y = band_tap_y[1] + 0.9
+    res_cursor = first_column - 0.1
+    placed = []
+    for name, _, segments, _, _ in LEGS:
+        bus = buses[name]
+        low = min(s.y0 for s in bus)
+        while True:
+            x0 = lanes.free(name, 1.0, low, res_y + 2.2, res_cursor + 0.1, res_cursor + 1.75)
+            if x0 is not None:
+                break
+            res_cursor = drawing.snap(res_cursor + 0.5)
+        strips = []
+        x = res_cursor
+        for length in segments:
+            strips.append(drawing.place(cell, kit[f"r285_{round(length * 100)}"], x, res_y))
+            x += RES_PITCH
+        pad = strips[0]["r0"][0]
+        lanes.claim(name, x0, x0 + 1.0, low, pad.y1)
+        drawing.box(cell, "met3", x0, low, x0 + 1.0, pad.y1)
+        stack(cell, drawing.Rect("", x0, pad.y0, x0 + 1.0, pad.y1), "met1", "met3")
+        land(x0, x0 + 1.0, bus)
+        res_cursor = x
+        placed.append(strips)
+
+    res_top = max(strip["r1"][0].y1 for strips in placed for strip in strips)
+    vdd_bar = drawing.box(cell, "met1", ntap_left.x0, res_top + 0.2, res_cursor - RES_GAP, res_top + 0.8)
+    drawing.box(cell, "met1", ntap_left.x0, ntap_top.y0, ntap_left.x1, vdd_bar.y1)
+    for strips in placed:
+        # series links alternate top and bottom, the far end is on top and goes to VDD
+        for index in range(1, len(strips)):
+            end = "r1" if index % 2 else "r0"
+            a, b = strips[index - 1][end][0], strips[index][end][0]
+            drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
+        assert len(strips) % 2
+        pad = strips[-1]["r1"][0]
+        drawing.box(cell, "met1", pad.x0, pad.y1 - 0.5, pad.x1, vdd_bar.y0 + 0.1)
+
+    mim_top = res_y + kit["cbb"].terminals["extent"][0].y1
+    height = drawing.snap(max(vdd_bar.y1, mim_top) + 0.4 + RING + EDGE)
+    ring = drawing.tap_ring(cell, "p", EDGE, EDGE, WIDTH - EDGE, height - EDGE, RING)
+    ring_bottom, ring_top, ring_right = ring[0], ring[1], ring[3]
+    band_tap = drawing.tap_strip(cell, "p", ntap_left.x1 + 0.6, band_tap_y[0], ring_right.x0, band_tap_y[1])
+
+    # MODE DECODE AND HG SWITCHES
+    cluster_x0 = drawing.snap(res_cursor - RES_GAP + 1.5)
+    cluster_x1 = decode(cell, router, lanes, ports, cluster_x0, band_tap, height)
+
+    # CASCODE DIODE
+    # diode: left stripe and gate to VCAS, right stripe to the resistor, whose far end drops to the tap
+    x0 = drawing.snap(cluster_x1 + 1.0)
+    diode = drawing.place(cell, small_mos("xvcas_diode", "n", 1.0, 0.15), x0 + 2.5, res_y + 0.5)
+    left, right, gate = diode["left"][0], diode["right"][0], diode["gate"][0]
+    router.riser("VCAS", x0, x0 + 2.0, TRACKS["VCAS"], gate.y1)
+    drawing.box(cell, "met1", x0 + 0.2, left.y0, left.x1, gate.y1)
+    stack(cell, drawing.Rect("", x0 + 0.2, left.y0, x0 + 1.8, left.y0 + 1.0), "met1", "met3")
+    cas_x = drawing.snap(diode["diff"][0].x1 + 1.0)
+    rcas_a = drawing.place(cell, kit["rcas_a"], cas_x, res_y)
+    rcas_b = drawing.place(cell, kit["rcas_b"], cas_x + NARROW_PITCH, res_y)
+    pad = rcas_a["r0"][0]
+    drawing.box(cell, "met1", right.x0, right.y0, pad.x1, right.y1)
+    a, b = rcas_a["r1"][0], rcas_b["r1"][0]
+    drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
+    pad = rcas_b["r0"][0]
+    drawing.box(cell, "met1", pad.x0, band_tap.y1 - 0.1, pad.x1, pad.y0 + 0.5)
+
+    # BODY BIAS
+    # xrbb in three strips from VBB's riser to the ring on top, the MIM to its right
+    bb_x = drawing.snap(rcas_b["extent"][0].x1 + 1.5)
+    rbb = [drawing.place(cell, kit[key], bb_x + 0.5 + index * NARROW_PITCH, res_y)
+           for index, key in enumerate(("rbb_a", "rbb_b", "rbb_c"))]
+    for index in range(1, 3):
+        end = "r1" if index % 2 else "r0"
+        a, b = rbb[index - 1][end][0], rbb[index][end][0]
+        drawing.box(cell, "met1", a.x0, max(a.y0, b.y0), b.x1, min(a.y1, b.y1))
+    pad = rbb[-1]["r1"][0]
+    drawing.box(cell, "met1", pad.x0, pad.y1 - 0.5, pad.x1, ring_top.y0 + 0.1)
+    pad = rbb[0]["r0"][0]
+    x0 = drawing.snap(pad.x1 - 1.0)
+    stack(cell, drawing.Rect("", x0, pad.y0, pad.x1, pad.y1), "met1", "met3")
+    router.riser("VBB", x0, pad.x1, TRACKS["VBB"], pad.y1)
+    mim_x = drawing.snap(rbb[-1]["extent"][0].x1 + 2.0)
+    mim = drawing.place(cell, kit["cbb"], mim_x, res_y)
+    plate, top = mim["plate"][0], mim["top"][0]
+    x0 = plate.x0 + 4.0
+    drawing.box(cell, "met3", x0, plate.y1 - 1.0, x0 + 4.0, ring_top.y1)
+    stack(cell, drawing.Rect("", x0, ring_top.y0, x0 + 4.0, ring_top.y1), "met1", "met3")
+    x0 = top.x0 + 4.0
+    drawing.box(cell, "met4", x0, TRACKS["VBB"], x0 + 2.0, top.y0 + 1.0)
+    router.reach("VBB", x0 + 2.0)
+    lanes.claim("VSS", plate.x0, plate.x1, plate.y0, height)
+
+    # REFERENCE
+    # xref | xsink | xref between two dummy islands, on the substrate right of the mirror's well; the
+    # source resistors stand to their right
+    tap_x = drawing.snap(ntap_x1 + drawing.NWELL_PDIFF + 0.6)
+    drawing.tap_strip(cell, "p", tap_x, ring_bottom.y1, tap_x + RING, band_tap.y0)
+    ref_column = drawing.snap(tap_x + RING + 0.6 + ISLAND_EDGE)
+    ref_y = 3.3
+    order = [None, "xref", "xsink", "xref", None]
+    ref_nets = {"xref": ("S_REF", "IREF"), "xsink": ("S_SINK", "PGATE")}
+    ref_over = {"S_REF": 6.0, "S_SINK": 7.5, "IREF": 9.0, "PGATE": 10.5}
+    ref_gate_y = 2.0
+    ref_x1 = ref_column + (len(order) - 1) * ISLAND_PITCH + COLUMNS[-1] + 0.13
+    drawing.box(cell, "nsdm", ref_column - ISLAND_EDGE - drawing.IMPLANT, ref_y - drawing.IMPLANT,
+                ref_x1 - 0.13 + ISLAND_EDGE + drawing.IMPLANT, ref_y + N_UNIT + drawing.IMPLANT)
+    for index, name in enumerate(order):
+        x = ref_column + index * ISLAND_PITCH
+        tags = ["dummy", f"lna_bias/{name}" if name else "dummy", "dummy"]
+        stripes, pad = island(cell, "n", x, ref_y, N_UNIT, False, tags)
+        for stripe in (stripes if name is None else [stripes[0], stripes[-1]]):
+            drawing.box(cell, "met1", stripe.x0, stripe.y1 - 0.1, stripe.x1, band_tap.y0 + 0.1)
+        if name is None:
+            drawing.box(cell, "met1", pad.cx - 0.13, ring_bottom.cy, pad.cx + 0.13, pad.y1)
+            continue
+        drawing.box(cell, "met1", pad.cx - 0.13, ref_gate_y, pad.cx + 0.13, pad.y1)
+        via1(cell, pad.cx, ref_gate_y)
+        source, drain = ref_nets[name]
+        via1(cell, stripes[1].cx, ref_over[source])
+        via1(cell, stripes[2].cx, ref_over[drain])
+
+    # a second tap strip keeps the pair's middle within the latch-up reach (LU.2)
+    right_tap = drawing.tap_strip(cell, "p", drawing.snap(ref_x1 + 0.6), ring_bottom.y1, drawing.snap(ref_x1 + 0.6) + RING,
+                                  band_tap.y0)
+    rref = drawing.place(cell, kit["rref"], drawing.snap(right_tap.x1 + 0.9), ring_bottom.y1 + 0.9)
+    rsink = drawing.place(cell, kit["rsink"], drawing.snap(right_tap.x1 + 0.9 + RES_PITCH), ring_bottom.y1 + 0.9)
+    ref_bus = {}
+    for net, y in ref_over.items():
+        x1 = {"S_REF": rref["r1"][0].x1, "S_SINK": rsink["r1"][0].x1}.get(net, ref_x1)
+        ref_bus[net] = drawing.box(cell, "met2", ref_column - 0.13, y - 0.25, x1, y + 0.25)
+    gate_bus = drawing.box(cell, "met2", ref_column - 0.13, ref_gate_y - 0.25, ref_x1, ref_gate_y + 0.25)
+    for net, res in (("S_REF", rref), ("S_SINK", rsink)):
+        pad = res["r1"][0]
+        x0 = drawing.snap(pad.x1 - 1.2)
+        bus = ref_bus[net]
+        lanes.claim(net, x0, x0 + 1.0, bus.y0, pad.y1)
+        drawing.box(cell, "met3", x0, bus.y0, x0 + 1.0, pad.y1)
+        stack(cell, drawing.Rect("", x0, pad.y0, x0 + 1.0, pad.y1), "met1", "met3")
+        stack(cell, drawing.Rect("", x0, bus.y0, x0 + 1.0, bus.y1), "met2", "met3")
+        pad = res["r0"][0]
+        drawing.box(cell, "met1", pad.x0, ring_bottom.y1 - 0.1, pad.x1, pad.y0 + 0.5)
+
+    # IREF: the gate bus and the xref drains, up to the top edge
+    x0 = drawing.snap(ref_column + 3 * ISLAND_PITCH + 1.5)
+    lanes.claim("IREF", x0, x0 + 2.0, gate_bus.y0, height)
+    drawing.box(cell, "met3", x0, gate_bus.y0, x0 + 2.0, height)
+    for bus in (gate_bus, ref_bus["IREF"]):
+        stack(cell, drawing.Rect("", x0, bus.y0, x0 + 2.0, bus.y1), "met2", "met3")
+    ports["IREF"].append(drawing.Rect("met3", x0, height - PORT, x0 + 2.0, height))
+    assert x0 > plate.x1 + METAL3_SPACE, (x0, plate.x1)
+
+    # PGATE from the xsink drain down to its track
+    x0 = drawing.snap(ref_column + 2 * ISLAND_PITCH + 1.0)
+    bus = ref_bus["PGATE"]
+    router.riser("PGATE", x0, x0 + 1.0, TRACKS["PGATE"], bus.y1)
+    stack(cell, drawing.Rect("", x0, bus.y0, x0 + 1.0, bus.y1), "met2", "met3")
+
+    # VSS on the guard ring
+    x0 = 91.21
+    stack(cell, drawing.Rect("", x0, ring_bottom.y0, x0 + 4.0, ring_bottom.y1), "met1", "met3")
+    lanes.claim("VSS", x0, x0 + 4.0, 0.0, PORT)
+    drawing.box(cell, "met3", x0, 0.0, x0 + 4.0, PORT)
+    ports["VSS"].append(drawing.Rect("met3", x0, 0.0, x0 + 4.0, PORT))
 
     # RIGHT EDGE PORTS
     for net in ("IB3", "HGEN", "LGEN"):
         y = TRACKS[net]
+        lanes.claim(net, WIDTH - 7.0, WIDTH, y - 1.0, y + 1.0)
         drawing.box(cell, "met3", WIDTH - 7.0, y - 1.0, WIDTH, y + 1.0)
         stack(cell, drawing.Rect("", WIDTH - 7.0, y - TRACK_WIDTH / 2, WIDTH - 6.0, y + TRACK_WIDTH / 2),
               "met3", "met4")
         router.reach(net, WIDTH - 6.0)
         ports[net].append(drawing.Rect("met3", WIDTH - 3.5, y - 1.0, WIDTH, y + 1.0))
-    assert cluster_x1 < WIDTH - 9.0, cluster_x1
 
     router.finish()
     if labels:
