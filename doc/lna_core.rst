@@ -30,7 +30,7 @@ Floorplan
    * - lna_bias
      - layout/bias.py
      - (0, 84)
-     - 200.0 x 66.4
+     - 200.0 x 65.4
 
 Each block brings its ports to its edge on metal 3. The channel between the stages and the bias block
 carries one metal-4 track a net, and metal-3 risers drop onto it from both sides. A net whose riser on
@@ -58,9 +58,27 @@ Stage 2 and the bias block
 
 - M3 and M4 (32 fingers of 5 um each) are stacked with a short metal-2 S4, the replica and its cascode
   beside M3. RL2 is two 5.73 x 2.24 um strips in parallel.
-- The bias legs sit side by side in one row and one orientation, in one n-well with an n-tap ring on
-  VDD, each with its source resistor standing above it. The L = 1 um legs use 1 to 8 fingers of 19 to
-  25.6 um. Long resistors are drawn as series strips whose lengths add up to the schematic's.
+- The bias mirror is built of one unit finger, a 12.8 / 1 um pfet at 5 uA. Each unit sits alone on a
+  diffusion island between two dummy gates tied to VDD, with the dummies' outer diffusion on VDD, so
+  every finger sees sa = sb = 1.61 um. The 61 units, a filler and four end islands stand in two rows
+  of 33 in one n-well. Row B is row A turned through 180 degrees, so each leg's pairs share the
+  array's centre, and the odd units take the middle columns. Every leg's centroid lies within 0.4 um
+  of the centre along the rows and 2.6 um across them.
+- Each row carries a metal-2 bus for every source and drain net over its islands, and its gate buses
+  between the fingers' bars and the n-tap ring. Metal-3 verticals join the rows and rise to the source
+  resistors, which stand above the mirror as an odd number of series strips, so the far end meets
+  the VDD bar on top.
+- xref, xsink and xref (24 / 1 um) use islands of the same kind with dummies tied to VSS, between two
+  dummy islands, right of the mirror. The mode decode, the VCAS diode, xrbb and the MIM sit above the
+  mirror on a p-tap strip.
+
+Finger order of the mirror (D dummy island, - filler, R xpref, 3 xib3, L xib1_lg, H xib1_hg, l xib2_lg,
+h xib2_hg, C xvcas_src, B xvbb_src)::
+
+    row B  D L H R 3 h C L H R 3 L H B R 3 h - l h L H R 3 C L H h R 3 L H D
+    row A  D H L 3 R h H L C 3 R H L h l L l 3 R B H L 3 R H L C h 3 R H L D
+
+Row A is the lower row. The nfet row reads D xref xsink xref D.
 
 Checks
 ------
