@@ -176,7 +176,8 @@ def fingers(path):
                 continue
             (x0, y0), (x1, y1) = gates[0].bounding_box()
             (px0, py0), (px1, py1) = polygon.bounding_box()
-            along_x = (py1 - py0) > (px1 - px0)  # a vertical finger carries current along x
+            # the poly runs past the gate across the channel, so a finger that overhangs in y carries current along x
+            along_x = py0 < y0 - 1e-6 or py1 > y1 + 1e-6
             low, high = _span(piece, (x0 + x1) / 2, (y0 + y1) / 2, along_x)
             start, end = (x0, x1) if along_x else (y0, y1)
             found.append({"instance": instance, "diffusion": index, "start": round(start, 4), "end": round(end, 4),
@@ -306,12 +307,20 @@ def _parameters(words):
     return dict(word.split("=", 1) for word in words if "=" in word)
 
 
+def _tied_off(nodes, model):
+    """A dummy: its gate on the rail that holds it off, or on its own drain or source."""
+    drain, gate, source = nodes[:3]
+    rail = "VSS" if "nfet" in model else "VDD"
+    return gate.upper() == rail or gate in (drain, source)
+
+
 def stressed_netlists(path, schematics, stressed="_lod", plain="_plain"):
     """The core's schematic twice, with every subcircuit renamed: once with the drawn sa, sb and sd
     on each MOS, once without them.
 
     Each MOS becomes one instance per drawn group of contiguous fingers (name_0, name_1, ...), in both
-    netlists, so that the stress terms are the only difference. The renamed cells stay off every
+    netlists, so that the stress terms are the only difference. A tied-off dummy that no finger names
+    (the layout tags its fingers "dummy") stays as it is. The renamed cells stay off every
     signoff configuration, which would put an extraction without stress terms in their place.
     """
     drawn = lod(path)
@@ -331,6 +340,10 @@ def stressed_netlists(path, schematics, stressed="_lod", plain="_plain"):
         mos = next((index for index, word in enumerate(words) if word in MOS_MODELS), None)
         if words[0][0].upper() == "X" and mos is not None:
             key = f"{subckt}/{words[0]}"
+            if key not in drawn and _tied_off(words[1:mos], words[mos]):
+                for text in outputs.values():
+                    text.append(" ".join(words))
+                continue
             if key not in drawn:
                 raise LayoutError(f"{key}: no drawn finger carries this instance")
             used.add(key)
@@ -387,7 +400,11 @@ def main():
         drawn = well(arguments.gds)
         print(f"DPW1 area={drawn['area']:g} pj={drawn['perim']:g}")
         for instance, groups in sorted(lod(arguments.gds).items()):
-            shapes = ", ".join(f"nf={g['nf']} sa={g['sa']:g} sb={g['sb']:g} sd={g['sd']:g}" for g in groups)
+            kinds = {}
+            for g in groups:
+                shape = f"nf={g['nf']} sa={g['sa']:g} sb={g['sb']:g} sd={g['sd']:g}"
+                kinds[shape] = kinds.get(shape, 0) + 1
+            shapes = ", ".join(shape if count == 1 else f"{count} x ({shape})" for shape, count in kinds.items())
             print(f"LOD {instance} {shapes} stress={device_stress(groups):.4f}/um")
         for name, value in sorted(resistances.items()):
             print(f"PATH {name} {value:.3f} ohm")
