@@ -88,9 +88,14 @@ drawn well's area, the start-up bench stopped at 0.13 us into the cold ramp with
 at ss_cold. A 50 ohm series resistor for the deep n-well's path let it run, but PW1 then sat at 0.06 V in
 every low-gain transient, at -40, 27 and 85 C, with VBB pulled from 0.21 to 0.11 V: about 5 uA left PW1
 through a junction that is reverse biased by 1.4 V. A DC sweep of the diode alone showed no such current.
-With a capacitor in its place PW1 sat at VBB (0.21 V) in both modes. The top level now carries the
-junction as its zero-bias capacitance at the drawn area and perimeter (212 fF), which is the larger
-figure over the operating range.
+With a capacitor in its place PW1 sat at VBB (0.21 V) in both modes, and the top level carried the
+junction as its zero-bias capacitance (212 fF) for a while.
+
+The cause was the combined library's subcircuit, not the junction: it holds rs = 900e-12 before ngspice
+divides rs by the area, so the diode had about 2e-12 ohm in series. The top level now uses the D form
+on the kit's own model card (libs.tech/ngspice/parasitics), loaded through the configuration's include
+list, with area in um2 and pj in um at the drawn well. The start-up bench at ss_cold then runs clean,
+with PW1 at 0.216 V and the mode steps settled in 0.70 and 0.64 us.
 
 Cut rows 5 nm short of their spacing
 ------------------------------------
