@@ -11,17 +11,34 @@ HEIGHT = 58.0
 EDGE = drawing.IMPLANT  # guard ring outer edge, so that its implant starts at the extent
 RING = 0.6
 
-# M3 AND ITS REPLICA
-# one diffusion: end dummies, M3, tied-off gate, MR3, tied-off gate, M3, end dummies
-ROW_X, ROW_Y = 38.75, 9.0  # first stripe's centre and the diffusion's lower edge
-FINGER = 4.0  # um, M3's and MR3's finger width
-M3_FINGERS = 40
-M3_LEFT = 34  # M3 fingers left of the replica; both groups even, so each ends on VSS
-END_DUMMIES = (4, 3)  # puts MR3's stress term within 1 percent of M3's mean
+# GAIN ROWS
+# M3 with MR3, and M4 above it with MR3C, each on one diffusion: end dummies, the main device,
+# tied-off gate, replica, tied-off gate, the main device, end dummies
+ROW_X, ROW_Y = 38.75, 9.0  # M3's first stripe centre and diffusion's lower edge
+FINGER = 4.0  # um, every finger of both rows
+MAIN_FINGERS = 40
+MAIN_LEFT = 34  # main fingers left of the replica; both groups even, so each ends on a source
+END_DUMMIES = (4, 3)  # puts the replica's stress term within 1 percent of its main device's mean
 BAR_INSET = 0.25  # contacts stop short of a bar's end, clear of a neighbouring tie
 RETURN = "M3RETURN"
 
-STACK_X = 39.7  # M4's origin, above M3
+
+class Row:
+    """One gain row: instances, the main device's source and drain, the stripes after the tied-off
+    gate, the replica and the second tied-off gate, and the band and side by which each replica net
+    leaves the row. Dummy gates tie to the source net."""
+
+    def __init__(self, name, main, replica, source, drain, replica_nets, exits, path=None):
+        self.name, self.main, self.replica = name, main, replica
+        self.source, self.drain = source, drain
+        self.replica_nets, self.exits, self.path = replica_nets, exits, path
+
+
+M3_ROW = Row("stage2_m3", "lna_stage2/XM3", "lna_stage2/XMR3", "VSS", "S4", ("VSS", "RD3", "VSS"),
+             {"RD3": ("drain", "up")}, path=RETURN)
+M4_ROW = Row("stage2_m4", "lna_stage2/XM4", "lna_stage2/XMR3C", "S4", "D2", ("RD3", "IB2", "S4"),
+             {"RD3": ("source", "down"), "IB2": ("drain", "up")})
+
 STACK_PITCH = 5.3  # M3 to M4, keeps the gate bars' npc apart
 LOAD_Y = 22.0
 LOAD_PITCH = 7.0  # clears the rpm spacing between the two strips
@@ -46,22 +63,22 @@ def comb(cell, x0, x1, y0, y1, tooth=1.0, pitch=2.0):
     return [drawing.box(cell, "met2", x0 + index * step, y0, x0 + index * step + tooth, y1) for index in range(count)]
 
 
-def row_nets():
+def row_nets(row):
     """Each gate's instance ("dummy" for a tied-off gate) and each stripe's net, left to right."""
     left, right = END_DUMMIES
-    gates, stripes = ["dummy"] * left, ["VSS"] * (left + 1)
+    gates, stripes = ["dummy"] * left, [row.source] * (left + 1)
 
-    def gain(count):
+    def main(count):
         for index in range(count):
-            gates.append("lna_stage2/XM3")
-            stripes.append("S4" if index % 2 == 0 else "VSS")
+            gates.append(row.main)
+            stripes.append(row.drain if index % 2 == 0 else row.source)
 
-    gain(M3_LEFT)
-    gates += ["dummy", "lna_stage2/XMR3", "dummy"]
-    stripes += ["VSS", "RD3", "VSS"]
-    gain(M3_FINGERS - M3_LEFT)
+    main(MAIN_LEFT)
+    gates += ["dummy", row.replica, "dummy"]
+    stripes += list(row.replica_nets)
+    main(MAIN_FINGERS - MAIN_LEFT)
     gates += ["dummy"] * right
-    stripes += ["VSS"] * right
+    stripes += [row.source] * right
     return gates, stripes
 
 
@@ -76,16 +93,30 @@ def runs(gates):
     return [tuple(group) for group in groups]
 
 
-def m3_row():
-    """M3, MR3 and their tied-off gates on one diffusion.
+def strap_runs(nets, net, band, bands):
+    """(first, last) stripes of net for each strap in band, broken where another net's stripe uses it."""
+    groups, current = [], None
+    for index, stripe in enumerate(nets):
+        if stripe == net:
+            current = [index, index] if current is None else [current[0], index]
+        elif bands[index] == band and current is not None:
+            groups.append(tuple(current))
+            current = None
+    if current is not None:
+        groups.append(tuple(current))
+    return groups
 
-    M3's fingers run into poly bars at both ends, MR3's into a contact of its own at the top. The
-    dummies' and tied-off gates' poly contacts sit at the bottom, each joined in li to a VSS stripe
-    beside it. Stripes rise on metal 1 to metal-2 straps: VSS below the middle, S4 above it, split
-    where RD3 rises.
+
+def gain_row(row):
+    """A main device, its replica and their tied-off gates on one diffusion.
+
+    The main fingers run into poly bars at both ends, the replica's into a contact of its own at the
+    top. The dummies' and tied-off gates' poly contacts sit at the bottom, each joined in li to a
+    source stripe beside it. Stripes rise on metal 1 to metal-2 straps: sources below the middle,
+    drains above it, each strap split where a replica net uses its band.
     """
-    cell = gdstk.Cell("stage2_m3")
-    gates, nets = row_nets()
+    cell = gdstk.Cell(row.name)
+    gates, nets = row_nets(row)
     length = 0.15
     column = drawing.LICON
     pitch = drawing.snap(length + 2 * drawing.LICON_GATE + column)
@@ -102,7 +133,7 @@ def m3_row():
     bottom = (-contact_near - drawing.LICON, -contact_near)
     bars = {"top": [], "bottom": []}
     ends = {}  # gate index: (bottom, top) of its poly
-    terminals = {"g3_top": [], "g3_bottom": []}
+    terminals = {"top": [], "bottom": []}
 
     def contacted_bar(x0, x1, rows, inset):
         """Poly bar x0 x1 on rows, with li, contacts and metal 1 over x0 + inset to x1 - inset."""
@@ -115,14 +146,14 @@ def m3_row():
 
     for instance, first, last in runs(gates):
         x0, x1 = lefts[first], lefts[last] + length
-        if instance == "lna_stage2/XM3":
-            terminals["g3_top"].append(contacted_bar(x0, x1, top, BAR_INSET))
-            terminals["g3_bottom"].append(contacted_bar(x0, x1, bottom, BAR_INSET))
+        if instance == row.main:
+            terminals["top"].append(contacted_bar(x0, x1, top, BAR_INSET))
+            terminals["bottom"].append(contacted_bar(x0, x1, bottom, BAR_INSET))
             bars["top"].append((x0, x1))
             bars["bottom"].append((x0, x1))
             for index in range(first, last + 1):
                 ends[index] = (-far, FINGER + far)
-        elif instance == "lna_stage2/XMR3":
+        elif instance == row.replica:
             # one contact on a pad, enclosed 0.05 across the finger and 0.08 along it; its li reaches
             # across instead, to keep clear of the stripes' ends
             centre = (x0 + x1) / 2
@@ -131,16 +162,16 @@ def m3_row():
             drawing.box(cell, "licon", centre - 0.085, c0, centre + 0.085, c1)
             drawing.box(cell, "li", centre - 0.165, c0, centre + 0.165, c1)
             drawing.box(cell, "mcon", centre - 0.085, c0, centre + 0.085, c1)
-            terminals["ib2"] = [drawing.box(cell, "met1", centre - 0.145, c0 - 0.03, centre + 0.145, c1 + 0.03)]
+            terminals["replica_gate"] = [drawing.box(cell, "met1", centre - 0.145, c0 - 0.03, centre + 0.145, c1 + 0.03)]
             bars["top"].append((centre - 0.135, centre + 0.135))
             ends[first] = (-drawing.POLY_END, FINGER + far)
         else:
-            # dummies: a bottom bar, joined in li to the VSS stripe at the diffusion's end or beside it
+            # dummies: a bottom bar, joined in li to the source stripe at the diffusion's end or beside it
             if first == last:
                 centre = (x0 + x1) / 2
                 x0, x1 = centre - 0.135, centre + 0.135
             stripe = first if first == 0 else last + 1
-            if nets[stripe] != "VSS":
+            if nets[stripe] != row.source:
                 stripe = first
             c0, c1 = bottom
             drawing.box(cell, "poly", x0, c0 - 0.08, x1, c1 + 0.08)
@@ -164,34 +195,38 @@ def m3_row():
         cell.polygons[-1].set_gds_property(drawing.INSTANCE_PROPERTY, instance)
 
     # STRIPES AND STRAPS
-    source_band = (0.04, FINGER / 2 - 0.13)
-    drain_band = (FINGER / 2 + 0.04, FINGER - 0.13)
+    band_of = {"source": (0.04, FINGER / 2 - 0.13), "drain": (FINGER / 2 + 0.04, FINGER - 0.13)}
+    bands = ["source" if net == row.source else "drain" if net == row.drain else row.exits.get(net, ("", ""))[0]
+             for net in nets]
     stripes = []
     for index, (net, x) in enumerate(zip(nets, centres)):
         drawing.cuts(cell, "licon", x - column / 2, drawing.LI_END, x + column / 2, FINGER - drawing.LI_END, drawing.LICON, drawing.LICON_SPACE)
         drawing.box(cell, "li", x - column / 2, 0.0, x + column / 2, FINGER)
         drawing.cuts(cell, "mcon", x - column / 2, 0.06, x + column / 2, FINGER - 0.06, 0.17, 0.19)
-        carries = net == "VSS" and "lna_stage2/XM3" in gates[max(0, index - 1):index + 1]
+        carries = row.path and net == row.source and row.main in gates[max(0, index - 1):index + 1]
         if carries:
-            stripe = drawing.path_box(cell, "met1", x - 0.13, 0.0, x + 0.13, FINGER, RETURN, 0, "y")
-            drawing.path_via(cell, stripe.x0, source_band[0], stripe.x1, source_band[1], "met1", "met2", RETURN, 1)
+            stripe = drawing.path_box(cell, "met1", x - 0.13, 0.0, x + 0.13, FINGER, row.path, 0, "y")
+            drawing.path_via(cell, stripe.x0, band_of["source"][0], stripe.x1, band_of["source"][1], "met1", "met2", row.path, 1)
         else:
             stripe = drawing.box(cell, "met1", x - 0.13, 0.0, x + 0.13, FINGER)
-            band = source_band if net == "VSS" else drain_band
-            drawing.via(cell, stripe.x0, band[0], stripe.x1, band[1], "met1", "met2")
+            if bands[index]:
+                drawing.via(cell, stripe.x0, band_of[bands[index]][0], stripe.x1, band_of[bands[index]][1], "met1", "met2")
         stripes.append(stripe)
-    terminals["source"] = [drawing.box(cell, "met2", stripes[0].x0, source_band[0], stripes[-1].x1, source_band[1])]
-    split = nets.index("RD3")
-    terminals["drain"] = []
-    for group in ([index for index in range(split) if nets[index] == "S4"],
-                  [index for index in range(split, len(nets)) if nets[index] == "S4"]):
-        terminals["drain"].append(drawing.box(cell, "met2", stripes[group[0]].x0, drain_band[0], stripes[group[-1]].x1, drain_band[1]))
-    rd3 = stripes[split]
-    terminals["rd3"] = [drawing.box(cell, "met2", rd3.x0, drain_band[0], rd3.x1, FINGER)]
+    for name, net in (("source", row.source), ("drain", row.drain)):
+        y0, y1 = band_of[name]
+        terminals[name] = [drawing.box(cell, "met2", stripes[first].x0, y0, stripes[last].x1, y1)
+                           for first, last in strap_runs(nets, net, name, bands)]
+    for net, (band, side) in row.exits.items():
+        stripe = stripes[nets.index(net)]
+        y0, y1 = band_of[band]
+        y0, y1 = (y0, FINGER) if side == "up" else (0.0, y1)
+        terminals[net] = [drawing.box(cell, "met2", stripe.x0, y0, stripe.x1, y1)]
     terminals["stripes"] = stripes
     terminals["fingers"] = fingers
     terminals["diff"] = [diff]
-    return drawing.Device(cell, terminals)
+    device = drawing.Device(cell, terminals)
+    device.pitch = pitch
+    return device
 
 
 def draw(kit_folder, labels=False):
@@ -205,29 +240,37 @@ def draw(kit_folder, labels=False):
     ring = drawing.tap_ring(cell, "p", EDGE, EDGE, WIDTH - EDGE, HEIGHT - EDGE, RING)
     ring_top, ring_left = ring[1], ring[2]
 
-    # GAIN STACK AND REPLICA
-    # MR3C stands over MR3, its drain stripe on MR3's gate contact
-    m3 = drawing.place(cell, m3_row(), ROW_X, ROW_Y)
+    # GAIN STACK AND REPLICAS
+    # M4's row sits half a pitch left of M3's, so that MR3C's drain stripe stands over MR3's gate contact
+    m3_row = gain_row(M3_ROW)
+    m3 = drawing.place(cell, m3_row, ROW_X, ROW_Y)
     m4_y = ROW_Y + STACK_PITCH
-    cascode = drawing.mos("stage2_m4", "n", 5, 0.15, 32, instance="lna_stage2/XM4")
-    replica_cascode = drawing.mos("stage2_mr3c", "n", FINGER, 0.15, 1, ends=1, instance="lna_stage2/XMR3C")
-    m4 = drawing.place(cell, cascode, STACK_X, m4_y)
-    ib2_contact = m3["ib2"][0]
-    mr3c = drawing.place(cell, replica_cascode, ib2_contact.cx - replica_cascode.pitch, m4_y)
+    m4 = drawing.place(cell, gain_row(M4_ROW), ROW_X - m3_row.pitch / 2, m4_y)
 
-    # S4: M3's drains up to M4's sources, and the group right of the replica over a metal-3 bridge
+    # S4: M3's drains up to M4's sources on each side of the replicas, the two sides joined over a
+    # metal-3 bridge
+    for lower, upper in zip(m3["drain"], m4["source"]):
+        comb(cell, max(lower.x0, upper.x0), min(lower.x1, upper.x1), lower.y0, upper.y1)
     left, right = m3["drain"]
-    lower = m4["source"][0]
-    comb(cell, max(left.x0, lower.x0), min(left.x1, lower.x1), left.y0, lower.y1)
     bridge_y0 = left.y0 + 0.06
     drawing.via(cell, left.x1 - 2.4, bridge_y0, left.x1, left.y1, "met2", "met3")
     drawing.via(cell, right.x0, bridge_y0, right.x1, right.y1, "met2", "met3")
     drawing.box(cell, "met3", left.x1 - 2.4, bridge_y0, right.x1, right.y1)
 
     # RD3 and IB2 between the replica and its cascode
-    rd3, source = m3["rd3"][0], mr3c["source"][0]
-    drawing.box(cell, "met2", source.x0, rd3.y0, rd3.x1, source.y1)
-    drawing.box(cell, "met1", ib2_contact.x0, ib2_contact.y0, ib2_contact.x1, mr3c["stripes"][1].y0 + 0.5)
+    # RD3 jogs left on metal 2 below M4's row, across IB2's metal-1 riser
+    rd3_low, rd3_high = m3["RD3"][0], m4["RD3"][0]
+    drawing.box(cell, "met2", rd3_high.x0, rd3_low.y1 - 0.3, rd3_low.x1, m4_y - 0.15)
+    drawing.box(cell, "met2", rd3_high.x0, m4_y - 0.3, rd3_high.x1, rd3_high.y1)
+    contact = m3["replica_gate"][0]
+    drawing.box(cell, "met1", contact.x0, contact.y0, contact.x1, m4_y + 0.5)
+
+    # D2: the group right of the replica joins the rest over a metal-3 bridge above IB2
+    left, right = m4["drain"]
+    bridge_y0 = left.y0 + 0.06
+    drawing.via(cell, left.x1 - 2.4, bridge_y0, left.x1, left.y1, "met2", "met3")
+    drawing.via(cell, right.x0, bridge_y0, right.x1, right.y1, "met2", "met3")
+    drawing.box(cell, "met3", left.x1 - 2.4, bridge_y0, right.x1, right.y1)
 
     # M3 RETURN
     # the source strap lifts to a metal-3 plate along the row and a column straight up to the VSS port;
@@ -243,21 +286,18 @@ def draw(kit_folder, labels=False):
     drawing.tap_strip(cell, "p", ROW_X - 0.3, ROW_Y - 2.0, WIDTH - EDGE - RING, ROW_Y - 1.4)
 
     # G3: a strap left of the row joins M3's gate bars
-    upper, lower = m3["g3_top"], m3["g3_bottom"]
+    upper, lower = m3["top"], m3["bottom"]
     g3 = drawing.box(cell, "met1", ROW_X - 1.15, lower[0].y0, ROW_X - 0.3, upper[0].y1)
     drawing.box(cell, "met1", g3.x0, upper[0].y0, upper[0].x1, upper[0].y1)
 
-    # VC4 strap right of M4, also taking MR3C's gate
-    vc4 = drawing.box(cell, "met1", m4["stripes"][-1].x1 + 0.37, m4["gate"][1].y0, m4["stripes"][-1].x1 + 0.97, m4["gate"][0].y1)
-    for bar in m4["gate"]:
-        drawing.box(cell, "met1", bar.x1 - 0.1, bar.y0, vc4.x1, bar.y1)
-    bar = mr3c["gate"][0]
-    drawing.box(cell, "met1", vc4.x0, bar.y0, bar.x1, bar.y1)
-
-    # IB2 right of the replica cascode, up to RG2 on metal 2
-    drain = mr3c["drain"][0]
-    ib2_x0 = mr3c["stripes"][-1].x1 + 0.3
-    drawing.box(cell, "met2", drain.x0, drain.y0, ib2_x0 + 0.6, drain.y1)
+    # VC4: a strap left of M4's row, the top bars joined through MR3C's gate contact to a via stack
+    # past the replica
+    top_bars, bottom_bars = m4["top"], m4["bottom"]
+    ib2 = m4["IB2"][0]
+    landing = drawing.via(cell, ib2.x1 + 0.45, top_bars[0].y1, m4["diff"][0].x1, top_bars[0].y1 + 2.0, "met1", "met4")
+    vc4 = drawing.box(cell, "met1", ROW_X - 1.1, bottom_bars[0].y0, ROW_X - 0.55, top_bars[0].y1)
+    drawing.box(cell, "met1", vc4.x0, top_bars[0].y0, landing.x1, top_bars[0].y1)
+    drawing.box(cell, "met1", vc4.x0, bottom_bars[0].y0, bottom_bars[0].x1, bottom_bars[0].y1)
 
     # COUPLING CAPACITOR
     # D1 on the top plate from the left edge, G3 on the bottom plate toward M3
@@ -278,8 +318,8 @@ def draw(kit_folder, labels=False):
     drawing.box(cell, "met1", low.x0, lower[0].y0, lower[-1].x1, lower[0].y1)
     high = pad(cell, high, 0.3, 0.3)
     drawing.via(cell, high.x0, high.y0, high.x1, high.y1, "met1", "met3")
-    drawing.box(cell, "met2", high.x0, high.y0, ib2_x0 + 0.6, high.y1)
-    drawing.box(cell, "met2", ib2_x0, drain.y0, ib2_x0 + 0.6, high.y1)
+    drawing.box(cell, "met2", high.x0, high.y0, ib2.x1, high.y1)
+    drawing.box(cell, "met2", ib2.x0, ib2.y0, ib2.x1, high.y1)
     ib2_port = port_rect(cell, high.cx - 1.0, HEIGHT - 2.0, high.cx + 1.0, HEIGHT)
     drawing.box(cell, "met3", ib2_port.x0, high.y0, ib2_port.x1, HEIGHT)
     ports["IB2"] = [ib2_port]
@@ -289,7 +329,7 @@ def draw(kit_folder, labels=False):
     strips = [drawing.place(cell, kit["rl2"], 40.7 + index * LOAD_PITCH, LOAD_Y) for index in range(2)]
     low = [strip["r0"][0] for strip in strips]
     high = [strip["r1"][0] for strip in strips]
-    band = m4["drain"][-1]
+    band = m4["drain"][0]
     for shape in low:
         comb(cell, shape.x0 + 0.2, shape.x1 - 0.2, band.y0, shape.y0 + 0.5)
     for shape in low + high:
@@ -316,8 +356,7 @@ def draw(kit_folder, labels=False):
     rc4 = drawing.place(cell, kit["rc4"], 60.0, 44.8)
     low = pad(cell, rc4["r0"][0])
     drawing.via(cell, low.x0, low.y0, low.x1, low.y1, "met1", "met4")
-    drawing.via(cell, vc4.x0, vc4.y0, vc4.x1, vc4.y0 + 2.0, "met1", "met4")
-    drawing.box(cell, "met4", vc4.x0, vc4.y0, vc4.x1, low.y1)
+    drawing.box(cell, "met4", landing.x0, landing.y0, landing.x1, low.y1)
     drawing.box(cell, "met4", c3["top"][0].x1 - 2.0, low.y0, low.x1, low.y1)
 
     high = pad(cell, rc4["r1"][0])
