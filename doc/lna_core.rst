@@ -67,8 +67,18 @@ Stage 2 and the bias block
   stress. Left to right: four dummies, 34 M3 fingers, a tied-off gate, MR3, a tied-off gate, 6 M3
   fingers and three dummies. MR3's stress term, 1/(sa + L/2) + 1/(sb + L/2), is 0.7 percent above the
   mean of M3's fingers. Every dummy's gate is on VSS, and the one between RD3 and VSS is in the
-  schematic. M4 (32 fingers of 5 um) stands above M3 with a short metal-2 S4, MR3's cascode over MR3.
-  RL2 is two 5.73 x 2.24 um strips in parallel.
+  schematic.
+- M4 follows M3: 40 fingers of 4 um on one diffusion with the replica's cascode MR3C, in the same order
+  (four dummies, 34 M4 fingers, a tied-off gate, MR3C, a tied-off gate, 6 M4 fingers and three dummies),
+  so MR3C's stress term is 0.7 percent above M4's mean, as MR3's is above M3's. The dummies and tied-off
+  gates sit on S4, each gate tied to the S4 stripe beside it, and all of them are in the schematic
+  because their body is on VSS. The row stands half a pitch left of M3's, which puts MR3C's drain stripe
+  (IB2) right over MR3's gate contact. RD3 jogs on metal 2 beneath M4's row, and S4 joins M3's drains to
+  M4's sources on each side of the replicas by short metal-2 combs. IB2 leaves upward on metal 2 through
+  a gap in the D2 strap, whose two sides are joined on metal 3.
+- M4's top gate bars and MR3C's contact form one metal-1 line on VC4, which lifts to metal 4 past the
+  replica and runs up to RC4. A strap left of the row joins the bottom bars.
+- RL2 is two 5.73 x 2.24 um strips in parallel.
 - M3's sources reach the VSS track on metal 3: a plate along the row, an 8.4 um column to the stage's
   top edge and its own riser, 0.59 ohm in all by the sheet and contact figures. The guard ring carries
   no source current and joins the track by a port of its own.
@@ -99,7 +109,7 @@ Checks
 
 ``signoff run signoff/lomtide_core.toml`` runs the kit's KLayout DRC deck and Magic's full rules,
 extracts the core with Magic (capacitance only) and matches it in netgen against
-``cells/lna_core.spice``. The extraction holds 297 MOS devices. ``python3 -m layout.measure`` reads the
+``cells/lna_core.spice``. The extraction holds 507 MOS devices. ``python3 -m layout.measure`` reads the
 built GDS and prints M1's gate resistance and PW1's well, which the top level carries; the layout tests
 fail when the two disagree or when an M1 finger lacks a contacted poly bar at either end. The planted
 layout fault narrows the n-well ring around PW1 to 1.2 um, which DRC catches (nwell.6). A second one
