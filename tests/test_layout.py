@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from layout import draw
-from layout.measure import LayoutError, gate, gate_resistor, netlist_values, paths, well
+from layout.measure import LayoutError, device_stress, gate, gate_resistor, lod, netlist_values, paths, well
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "lna_core.gds"
@@ -50,7 +50,29 @@ def test_well_diode_agrees_with_the_drawing():
     assert carried["pj"] == pytest.approx(drawn["perim"], rel=0.005)
 
 
+def test_m3_source_return_is_under_one_ohm():
+    assert paths(CORE)["M3RETURN"] <= 1.0
+
+
+@pytest.mark.parametrize("replica, array", [("lna_stage1/XMR", "lna_stage1/XM1"), ("lna_stage1/XMRC", "lna_stage1/XM2"),
+                                            ("lna_stage2/XMR3", "lna_stage2/XM3"), ("lna_stage2/XMR3C", "lna_stage2/XM4")])
+def test_replica_sees_its_array_stress(replica, array):
+    drawn = lod(CORE)
+    assert device_stress(drawn[replica]) == pytest.approx(device_stress(drawn[array]), rel=0.03)
+
+
 # KNOWN DEVICES
+
+def test_a_lone_row_reads_the_drawn_distances(tmp_path):
+    device = draw.mos("row", "n", 5, 0.15, 4, ends=2, instance="cell/XA")
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(device.cell)
+    library.write_gds(str(tmp_path / "row.gds"))
+    (group,) = lod(tmp_path / "row.gds")["cell/XA"]
+    assert group["nf"] == 4 and group["width"] == pytest.approx(5.0) and group["length"] == pytest.approx(0.15)
+    assert group["sa"] == pytest.approx(0.3) and group["sb"] == pytest.approx(0.3)
+    assert group["sd"] == pytest.approx(device.pitch - 0.15)
+
 
 def test_both_ends_give_a_twelfth_of_a_square_per_finger(tmp_path):
     device = write_device(tmp_path / "both.gds", ends=2)
