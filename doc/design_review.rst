@@ -188,3 +188,96 @@ The landed first circuit and the plan for the drawn core and the model were revi
      - ff_hot (ff, 1.62 V, 85 C, passives low) is locked as a fifth corner. The crossings turn the
        passives against the transistors at both temperatures.
      - every row at ff_hot; make crossings (doc/crossings.rst)
+
+Review of the signed-off core
+-----------------------------
+
+The signed-off core was read again as netlists, layout and waveforms, with runs of our own beside the
+sign-off's. These rows concern what the sign-off can't see (stress terms, metal resistance) and where
+the margins were thin. Rows 23 and 32 to 33 and 35 to 38 belong to the drawn macro, its package and
+the later modes, and are not yet built (signoff/pending lists nothing for them until then).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The kit's nfet and pfet models carry BSIM4's stress terms through sa, sb and sd, which Magic's
+       extraction does not write. MR sat on a two-finger diffusion of its own and MR3 on one finger,
+       with floating poly for dummies, so with the drawn distances M1 carried 8.9 mA for 6.0 and M3
+       3.4 mA for 2.0 at tt. The bias legs' five finger widths moved VBB's source leg by 27 percent.
+     - serious
+     - Each replica, and each cascode replica, shares its array's diffusion between tied-off gates
+       where its fingers see the array's mean stress, and tied-off dummies close every array. The bias
+       mirror is one 12.8 / 1 um unit finger on identical islands, interdigitated about the array's
+       centre. layout/measure.py reads sa, sb and sd from the GDS and writes the stressed netlist.
+     - stress_m1, stress_m3 and stress_bias (project) at every corner; the layout test of each
+       replica's stress against its array's; the 'tool:' row in signoff/pending
+   * - 24
+     - M3's and MR3's source current reached VSS only through stage 2's 0.6 um metal-1 guard ring,
+       about 10 ohm and 80 pH, near the kit's current density at 90 C.
+     - serious
+     - A metal-3 plate and column from the source straps to the VSS track, 0.59 ohm by the sheet and
+       cut figures; the guard ring joins the track by a port of its own and carries no source current.
+     - the layout test that M3's source return is at most 1 ohm (layout/measure.py prints it)
+   * - 25
+     - Mismatch ran only at tt; at ff_hot 30 samples reached 3.84 dB of NF, 0.16 dB under the limit.
+     - serious
+     - NF over 30 samples at ff_hot is a row of its own. The input was re-tuned and the first stage's
+       drain resistor raised to buy back margin (doc/failures.rst gives each attempt).
+     - hg_nf_mc_ff_hot (project), hg_nf
+   * - 26
+     - The HG input was tuned low: S11 was deepest at 2.27 to 2.37 GHz over the corners, so the band
+       sat on the upper skirt (worst -12.6 dB at ss_cold).
+     - serious
+     - LG lowered with the smaller G1 wiring, so that the notch sits in the band at tt.
+     - hg_s11 and lg_s11; the sparam bench prints hg_s11_notch_ghz
+   * - 27
+     - The combined library's pw2dn subcircuit holds rs = 900e-12 before ngspice divides it by the
+       area, a near short that gave microamp currents and stalled ramps.
+     - minor
+     - DPW1 in the D form on the kit's own card, loaded through the configurations' include list,
+       with area and pj at the drawn well.
+     - body_bias, startup and the S11 rows with it; the layout test that compares area and pj with the
+       drawn well
+   * - 28
+     - G1's metal-2 buses ran under the S1 and S2 plates and across PW1's ring: 125 fF of extracted
+       wiring, and about 0.4 ohm that Rg left out.
+     - minor
+     - The buses stay between the diffusion and PW1's ring and feed a trunk clear of the plates. The
+       buses and the trunk are tagged in the GDS and their resistance joins Rg.
+     - hg_nf and hg_s11 on the extraction; the layout test that Rg agrees with the drawn bars, buses
+       and trunk
+   * - 29
+     - The only layout fault was caught by one DRC rule; a replica on a diffusion of its own passed DRC
+       and LVS.
+     - minor
+     - A second layout fault puts MR back on a diffusion of its own at the array's end.
+     - the faults check (stress_m1)
+   * - 30
+     - ngspice's sp noise reads 2.62 and 3.71 dB at tt and ff_hot against .noise's 2.70 and 3.80 dB,
+       because it leaves out flicker noise.
+     - minor
+     - None in the circuit; .noise stays, being the conservative figure. The noise budget runs at ff_hot
+       too and prints the flicker share.
+     - make noise-budget; the datasheet's noise budget
+   * - 31
+     - The model's nonlinearity was fitted up to compression, its match was a series RLC, and it held
+       no phase change with level.
+     - minor
+     - Settled before this review: a3 from gain and phase over the levels that follow a cubic (rows
+       19 and 20 above and doc/model.rst).
+     - lg_iip3 and model_s21
+   * - 34
+     - A replica at the array's end behind one dummy still reads 11 percent high, and a bench that names
+       lna_core gets the extraction, with no stress terms, so it reads 0 percent on any layout.
+     - serious
+     - Replicas sit well inside their arrays (16 gates in for MR), and the stressed netlist carries
+       the cell names lna_core_lod and lna_core_plain, which no configuration lists.
+     - stress_m1, stress_m3, stress_bias (project); the faults check
+
