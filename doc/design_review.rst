@@ -194,8 +194,8 @@ Review of the signed-off core
 
 The signed-off core was read again as netlists, layout and waveforms, with runs of our own beside the
 sign-off's. These rows concern what the sign-off can't see (stress terms, metal resistance) and where
-the margins were thin. Rows 23 and 32 to 33 and 35 to 38 belong to the drawn macro, its package and
-the later modes, and are not yet built (signoff/pending lists nothing for them until then).
+the margins were thin. Rows 23, 32, 33 and 35 to 38 belong to the drawn macro, its package and the
+later modes, which are not built yet, so they are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -267,12 +267,15 @@ the later modes, and are not yet built (signoff/pending lists nothing for them u
        too and prints the flicker share.
      - make noise-budget; the datasheet's noise budget
    * - 31
-     - The model's nonlinearity was fitted up to compression, its match was a series RLC, and it held
-       no phase change with level.
+     - The model's a3 was fitted up to compression, it held no phase change with level and no
+       even-order term, its series-RLC input read in-band S11 up to 2.2 dB better than the
+       transistors, and the two-tone bench ran only at tt.
      - minor
-     - Settled before this review: a3 from gain and phase over the levels that follow a cubic (rows
-       19 and 20 above and doc/model.rst).
-     - lg_iip3 and model_s21
+     - In part. a3 is fitted to gain and phase over the levels that a cubic follows, so AM-PM enters
+       the intercept (doc/model.rst). Not done: the second-order term, an input match within 1 dB
+       (the model's S11 still misses by 1.9 dB at 2.4 GHz at tt), and the two-tone run at every
+       corner, which make iip3 runs at tt only.
+     - lg_iip3 and model_s21; the model bench's printed S11 and compression errors
    * - 34
      - A replica at the array's end behind one dummy still reads 11 percent high, and a bench that names
        lna_core gets the extraction, with no stress terms, so it reads 0 percent on any layout.
