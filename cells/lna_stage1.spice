@@ -28,9 +28,10 @@ XMSTOFF VST HGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 XCST VST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * DRAIN LOAD
-* 235 ohm across Ld1 (123 ohm at 2.45 GHz) sets D1's loaded Q near 1.9. The first stage's gain then
-* keeps M3's and the loads' noise small at 85 C with the passives low, where NF is tightest.
-XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=2.9
+* 420 ohm across Ld1 (123 ohm at 2.45 GHz) sets D1's loaded Q near 3.4. The first stage's gain then
+* keeps M3's and the loads' noise small at 85 C with the passives low, where NF is tightest; the gain
+* ripple stays under 0.3 dB and M1's drain swing well inside its headroom
+XRD1 D1 VDD VSS sky130_fd_pr__res_high_po w=2.85 l=2.58
 
 * REPLICA
 * M1 / 48 on the same body and diffusion, 125 uA in high gain
@@ -38,8 +39,12 @@ XMR RD IB1 RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.
 * the tied-off gates either side of MR on M1's diffusion, and the dummies at both ends of it
 XMT S1 VSS RS PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
 XMD S1 S1 S1 PW1 sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6
-* M2 / 48 with its gate on VC2, so the replica drain sits where M1's drain does
+* M2 / 48 on M2's diffusion with its gate on VC2, so the replica drain sits where M1's drain does
 XMRC IB1 VC2 RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the tied-off gates either side of MRC on M2's diffusion, and the dummies at both ends of it
+XMTC1 S2 VSS RD VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
+XMTC2 IB1 VSS S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
+XMDC S2 S2 S2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4
 * 40 ohm, 48 times the DC resistance of LS (0.65 nH at Q = 12), drawn as 7 strips of 2.85 um
 XRS RS VSS VSS sky130_fd_pr__res_high_po w=19.95 l=1.24
 * 20 kohm: well above the source impedance seen at G1, and with C1 behind G1 settles a mode change within 1 us

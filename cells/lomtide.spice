@@ -48,7 +48,7 @@ XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * replica) at the high corner's contact figure, 213.88 / 256 = 0.84 ohm, and the metal buses along the
 * bars and the trunk to G1 at typical sheet figures. The layout measure (python3 -m layout.measure)
 * prints these values from the drawn GDS.
-XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=2.556
+XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=1.279
 
 * COILS
 XLG C GL coil lind=7.2n

@@ -5,14 +5,18 @@ import gdstk
 from layout import draw as lay
 
 LENGTH = 0.15
-RD1_LENGTH = 2.9
+RD1_LENGTH = 2.58
 RPM = (86, 20)  # high-resistance poly marker
 RING = 0.6  # tap ring width
 TAP_TO_DIFF = 0.9  # PW1 tap ring to M1's diffusion, under Magic's 1.1 um well merge
 END_TO_DIFF = 0.55  # the array's ends to the PW1 tap ring
 TRUNK = (0.9, 4.7)  # G1 trunk, left of the array and 0.45 um clear of its plates
-MRC_X = 50.45
 PLATE_GAP = 0.4  # met3 around the replica's via stacks, the wide-metal spacing
+G1_STRAP = 1.3  # metal-3 strap over each G1 bus
+STRAP_GAP = 0.7  # G1 straps to the S1 and S2 bands over M1
+PLATE_CLEAR = 1.5  # G1 straps to the S1 and S2 plates beyond them
+COLUMN, COLUMN_PITCH, COLUMN_MARGIN = 0.8, 16.0, 0.5  # metal-4 columns of the plates over the G1 straps
+IB1_COLUMN = (51.99, 52.69)
 
 # ISLAND
 # nwell ring from the outer edge inward: dnwell edge, n-tap ring, then the hole holding PW1
@@ -24,29 +28,32 @@ HOLE_TO_PTAP = 0.45
 WIDTH, HEIGHT = 90.0, 54.5
 
 
-# M1 AND ITS REPLICA
-# finger roles along the shared diffusion, left to right; the replica sits where its two fingers see
-# the mean length-of-diffusion stress of M1's 96
+# SHARED DIFFUSIONS
+# finger roles along each diffusion, left to right; each replica sits where its fingers see the mean
+# length-of-diffusion stress of its main device's fingers
 END_DUMMIES = 3
 M1_LEFT, M1_RIGHT = 84, 12
 ROLES = (["dummy"] * END_DUMMIES + ["m1"] * M1_LEFT + ["tied", "mr", "mr", "tied"] + ["m1"] * M1_RIGHT
          + ["dummy"] * END_DUMMIES)
-INSTANCES = {"m1": "lna_stage1/XM1", "mr": "lna_stage1/XMR", "tied": "dummy", "dummy": "dummy"}
+M2_DUMMIES = 2
+M2_LEFT, M2_RIGHT = 42, 6
+M2_ROLES = (["dummy"] * M2_DUMMIES + ["m2"] * M2_LEFT + ["tied", "mrc", "tied"] + ["m2"] * M2_RIGHT
+            + ["dummy"] * M2_DUMMIES)
+INSTANCES = {"m1": "lna_stage1/XM1", "mr": "lna_stage1/XMR", "m2": "lna_stage1/XM2", "mrc": "lna_stage1/XMRC",
+             "tied": "dummy", "dummy": "dummy"}
+# the two nets each role's fingers alternate between; dummies keep every column on the first net
+M1_NETS = {"m1": ("S1", "S2"), "mr": ("RS", "RD"), "tied": ("S1", "RS"), "dummy": ("S1", "S1")}
+M2_NETS = {"m2": ("S2", "D1"), "mrc": ("RD", "IB1"), "tied": ("S2", "RD"), "dummy": ("S2", "S2")}
 TIED_DROP = 0.34  # tied-off gates' bar below the diffusion, clear of the replica's poly ends
+M2_X = 25.535  # MRC's columns stand over MR's drain, so RD rises straight
 
 
-def column_nets(roles):
-    """The net of each source/drain column: S1 around dummies and M1, RS and RD in the replica."""
-    nets = ["S1"]
-    for index, role in enumerate(roles):
-        if role == "m1":
-            nets.append("S2" if nets[-1] == "S1" else "S1")
-        elif role == "mr":
-            nets.append("RD" if nets[-1] == "RS" else "RS")
-        elif role == "tied":
-            nets.append("RS" if nets[-1] == "S1" else "S1")
-        else:
-            nets.append("S1")
+def column_nets(roles, pairs):
+    """The net of each source/drain column, from the first net of the first role's pair."""
+    nets = [pairs[roles[0]][0]]
+    for role in roles:
+        first, second = pairs[role]
+        nets.append(second if nets[-1] == first else first)
     return nets
 
 
@@ -60,25 +67,36 @@ def runs(roles):
     return found
 
 
-def contacted_bar(cell, x0, x1, c0, c1, poly=None, metal=True):
-    """Poly bar with contacts between c0 and c1, li over them and, when metal is set, metal 1."""
+def contacted_bar(cell, x0, x1, c0, c1, poly=None, metal=True, path=None):
+    """Poly bar with contacts between c0 and c1, li over them and, when metal is set, metal 1; path
+    tags the metal-1 contacts as the first step of a current path."""
     y0, y1 = poly if poly else (c0 - 0.08, c1 + 0.08)
     lay.box(cell, "poly", x0, y0, x1, y1)
     lay.cuts(cell, "licon", x0 + lay.LI_END, c0, x1 - lay.LI_END, c1, lay.LICON, lay.LICON_SPACE)
     li = lay.box(cell, "li", x0, c0, x1, c1)
     if not metal:
         return li
-    lay.cuts(cell, "mcon", x0 + 0.06, c0, x1 - 0.06, c1, 0.17, 0.19)
+    placed = lay.cuts(cell, "mcon", x0 + 0.06, c0, x1 - 0.06, c1, 0.17, 0.19)
+    if path:
+        for polygon in cell.polygons[-placed:]:
+            polygon.set_gds_property(lay.PATH_PROPERTY, f"{path}:0")
     return lay.box(cell, "met1", x0, c0 - 0.03, x1, c1 + 0.03)
 
 
-def replica_array(name, width=5.0, length=LENGTH):
-    """M1, MR, the tied-off gates between them and the end dummies on one diffusion."""
+def shared_array(name, roles, pairs, main, both_ends=(), tied_metal=True, paths=None, width=5.0, length=LENGTH):
+    """Several devices on one diffusion: main fingers, a replica between tied-off gates and end dummies.
+
+    Roles in both_ends get a gate bar below the diffusion as well as above it, paths names the current
+    path that each such role's metal-1 contacts start ({"m1_top": "G1TOP", ...}). Sources take the
+    lower half for their metal-2 straps and drains the upper half; the replica's columns get straps of
+    their own in both halves.
+    """
     cell = gdstk.Cell(name)
+    paths = paths or {}
     column = lay.LICON
     pitch = lay.snap(length + 2 * lay.LICON_GATE + column)
-    nets = column_nets(ROLES)
-    columns = [lay.snap(index * pitch) for index in range(len(ROLES) + 1)]
+    nets = column_nets(roles, pairs)
+    columns = [lay.snap(index * pitch) for index in range(len(roles) + 1)]
     gates = [lay.snap(x + column / 2 + lay.LICON_GATE) for x in columns[:-1]]
     diff = lay.box(cell, "diff", -column / 2 - lay.LICON_DIFF, 0, columns[-1] + column / 2 + lay.LICON_DIFF, width)
     lay.box(cell, "nsdm", diff.x0 - lay.IMPLANT, diff.y0 - lay.IMPLANT, diff.x1 + lay.IMPLANT, diff.y1 + lay.IMPLANT)
@@ -89,35 +107,39 @@ def replica_array(name, width=5.0, length=LENGTH):
     top_contacts = (width + contact_near, width + contact_near + lay.LICON)
     bottom_contacts = (-contact_near - lay.LICON, -contact_near)
     tied_contacts = (-TIED_DROP - 0.08 - lay.LICON, -TIED_DROP - 0.08)
-    reach = {"m1": (-far, width + far), "mr": (-lay.POLY_END, width + far),
-             "tied": (tied_contacts[0] - 0.08, width + lay.POLY_END), "dummy": (-lay.POLY_END, width + far)}
-    fingers = {role: [] for role in INSTANCES}
-    for x, role in zip(gates, ROLES):
-        bottom, top = reach[role]
-        finger = lay.box(cell, "poly", x, bottom, x + length, top)
+    fingers = {role: [] for role in set(roles)}
+    for x, role in zip(gates, roles):
+        if role == "tied":
+            bottom, top = tied_contacts[0] - 0.08, width + lay.POLY_END
+        else:
+            bottom, top = (-far if role in both_ends else -lay.POLY_END), width + far
+        fingers[role].append(lay.box(cell, "poly", x, bottom, x + length, top))
         cell.polygons[-1].set_gds_property(lay.INSTANCE_PROPERTY, INSTANCES[role])
-        fingers[role].append(finger)
 
     # GATE BARS
-    # M1's stretches get a bar at both ends, the replica one at the top, the tied-off pair one below
-    # the replica's poly ends; the dummies' bars join their gates to the S1 columns on li
-    bars = {"m1_top": [], "m1_bottom": [], "mr": [], "tied": []}
-    for role, first, last in runs(ROLES):
+    # every device's stretch gets a bar at the top, and at the bottom too for roles in both_ends; the
+    # tied-off pair shares one bar below the replica's poly ends, and the dummies' bars join their
+    # gates to the columns between them on li
+    bars = {"tied": []}
+    for role, first, last in runs(roles):
         x0, x1 = gates[first], gates[last] + length
-        if role == "m1":
-            bars["m1_top"].append(contacted_bar(cell, x0 - 0.1, x1 + 0.1, *top_contacts, poly=(width + near, width + far)))
-            bars["m1_bottom"].append(contacted_bar(cell, x0 - 0.1, x1 + 0.1, *bottom_contacts, poly=(-far, -near)))
-        elif role == "mr":
-            bars["mr"].append(contacted_bar(cell, x0 - 0.1, x1 + 0.1, *top_contacts, poly=(width + near, width + far)))
-        elif role == "dummy":
+        if role == "dummy":
             contacted_bar(cell, x0, x1, *top_contacts, poly=(width + near, width + far), metal=False)
             for index in range(first, last + 2):
                 if x0 < columns[index] < x1:
                     lay.box(cell, "li", columns[index] - column / 2, width / 2, columns[index] + column / 2, top_contacts[1])
-    tied = [index for index, role in enumerate(ROLES) if role == "tied"]
-    bars["tied"].append(contacted_bar(cell, gates[tied[0]], gates[tied[-1]] + length, *tied_contacts))
+        elif role != "tied":
+            bars.setdefault(f"{role}_top", []).append(contacted_bar(
+                cell, x0 - 0.1, x1 + 0.1, *top_contacts, poly=(width + near, width + far), path=paths.get(f"{role}_top")))
+            if role in both_ends:
+                bars.setdefault(f"{role}_bottom", []).append(contacted_bar(
+                    cell, x0 - 0.1, x1 + 0.1, *bottom_contacts, poly=(-far, -near), path=paths.get(f"{role}_bottom")))
+    tied = [index for index, role in enumerate(roles) if role == "tied"]
+    if tied:
+        bars["tied"].append(contacted_bar(cell, gates[tied[0]], gates[tied[-1]] + length, *tied_contacts, metal=tied_metal))
     lay.box(cell, "npc", diff.x0, top_contacts[0] - lay.NPC, diff.x1, top_contacts[1] + lay.NPC)
-    lay.box(cell, "npc", diff.x0, tied_contacts[0] - lay.NPC, diff.x1, bottom_contacts[1] + lay.NPC)
+    if tied or both_ends:
+        lay.box(cell, "npc", diff.x0, tied_contacts[0] - lay.NPC, diff.x1, bottom_contacts[1] + lay.NPC)
 
     # SOURCE AND DRAIN STRIPES
     stripes = []
@@ -128,30 +150,37 @@ def replica_array(name, width=5.0, length=LENGTH):
         stripes.append(lay.box(cell, "met1", x - 0.13, 0.0, x + 0.13, width))
 
     # STRAPS
-    # sources low and drains high on metal 2; the replica's columns get straps of their own
+    # one metal-2 strap a net and half, split around the replica's columns when there is a replica
     band = width / 2
-    low, high = (0.04, band - 0.13), (band + 0.04, width - 0.13)
-    straps = {"S1": [], "S2": [], "RS": [], "RD": []}
+    halves = {"low": (0.04, band - 0.13), "high": (band + 0.04, width - 0.13)}
+    straps = {}
 
-    def strap(net, first, last, y0, y1):
+    def strap(net, first, last, half):
+        y0, y1 = halves[half]
         for index in range(first, last + 1):
             if nets[index] == net:
                 stripe = stripes[index]
                 lay.cuts(cell, "via1", stripe.x0 + 0.055, y0 + 0.085, stripe.x1 - 0.055, y1 - 0.085, 0.15, 0.17)
-        straps[net].append(lay.box(cell, "met2", stripes[first].x0, y0, stripes[last].x1, y1))
+        straps.setdefault(net, []).append(lay.box(cell, "met2", stripes[first].x0, y0, stripes[last].x1, y1))
 
-    replica = [index for index, net in enumerate(nets) if net in ("RS", "RD")]
-    split, rejoin = replica[0], replica[-1]
-    strap("S1", 0, split - 1, *low)
-    strap("RS", split, rejoin, *low)
-    strap("S1", rejoin + 1, len(nets) - 1, *low)
-    drains = [index for index, net in enumerate(nets) if net == "S2"]
-    strap("S2", drains[0], split - 1, *high)
-    strap("RD", split, rejoin, *high)
-    strap("S2", rejoin + 1, drains[-1], *high)
+    replica = [role for role in pairs if role in roles and role not in (main, "tied", "dummy")]
+    for half, position in (("low", 0), ("high", 1)):
+        net = pairs[main][position]
+        ends = [index for index, column_net in enumerate(nets) if column_net == net]
+        if half == "low":
+            ends = [0, len(nets) - 1]
+        inside = [index for index, column_net in enumerate(nets) if replica and column_net in pairs[replica[0]]]
+        if not inside:
+            strap(net, ends[0], ends[-1], half)
+            continue
+        split, rejoin = inside[0], inside[-1]
+        strap(net, ends[0], split - 1, half)
+        strap(pairs[replica[0]][position], split, rejoin, half)
+        strap(net, rejoin + 1, ends[-1], half)
 
     device = lay.Device(cell, {"diff": [diff], **bars, **straps, "stripes": stripes})
     device.fingers = fingers
+    device.nets = nets
     return device
 
 
@@ -177,7 +206,7 @@ def draw(kit_folder, labels=False):
     cell = gdstk.Cell("lna_stage1")
     kit = lay.kit_devices({
         "rs": ("res", 2.85, 1.24),
-        "rd1": ("res", 5.73, RD1_LENGTH),
+        "rd1": ("res", 2.85, RD1_LENGTH),
         "rb": ("res", 0.35, 10.5),
         "rc2": ("res", 0.35, 5),
         "rg1": ("res", 0.35, 20.5),
@@ -186,10 +215,10 @@ def draw(kit_folder, labels=False):
 
     # DEVICES
     # every mos has its sources in the lower half and its drains in the upper half (one strap a side)
-    m1 = replica_array("lna_m1")
-    m2 = lay.mos("lna_m2", "n", 5, LENGTH, 48, ends=1, straps=1, instance="lna_stage1/XM2")
+    m1 = shared_array("lna_m1", ROLES, M1_NETS, "m1", both_ends=("m1",),
+                      paths={"m1_top": "G1TOP", "m1_bottom": "G1BOTTOM"})
+    m2 = shared_array("lna_m2", M2_ROLES, M2_NETS, "m2", tied_metal=False)
     m2s = lay.mos("lna_m2s", "n", 20, LENGTH, 24, ends=1, straps=1, instance="lna_stage1/XM2S")
-    mrc = lay.mos("lna_mrc", "n", 5, LENGTH, 1, ends=1, straps=1, instance="lna_stage1/XMRC")
     mston = lay.mos("lna_mston", "p", 1, LENGTH, 1, ends=1, instance="lna_stage1/XMSTON")
     mstoff = lay.mos("lna_mstoff", "n", 1, LENGTH, 1, ends=1, instance="lna_stage1/XMSTOFF")
 
@@ -214,7 +243,7 @@ def draw(kit_folder, labels=False):
     diff = p_m1["diff"][0]
     # IB1 from the replica's bar and VSS from the tied-off gates leave on metal 1 through gaps in the
     # ring's metal; the tap and its li run through
-    mr_pad, tied_pad = p_m1["mr"][0], p_m1["tied"][0]
+    mr_pad, tied_pad = p_m1["mr_top"][0], p_m1["tied"][0]
     ib1_exit = (mr_pad.cx - 0.35, mr_pad.cx + 0.35)
     vss_exit = (tied_pad.cx - 0.4, tied_pad.cx + 0.4)
     open_tap_ring(cell, ring_x0, ring_y0, ring_x1, ring_y1, RING, {"top": [ib1_exit], "bottom": [vss_exit]})
@@ -223,56 +252,75 @@ def draw(kit_folder, labels=False):
     lay.tap_ring(cell, "p", 0.5, 0.5, WIDTH - 0.5, HEIGHT - 0.5, RING)
     row_y = island_y1 + 2.3
     strip_y = island_y1 + 0.8
-    lay.tap_strip(cell, "p", 1.1, strip_y, 71.0, strip_y + RING)
+    strip = lay.tap_strip(cell, "p", 1.1, strip_y, 71.0, strip_y + RING)
 
     # CASCODES
     p_m2s = lay.place(cell, m2s, 6.5, row_y)
-    p_m2 = lay.place(cell, m2, 21.0, row_y)
-    p_mrc = lay.place(cell, mrc, MRC_X, row_y)
+    p_m2 = lay.place(cell, m2, M2_X, row_y)
     # taps above M2S keep its upper end within the 15 um latch-up reach
     m2s_top = row_y + 20
     lay.tap_strip(cell, "p", 4.0, m2s_top + 1.0, 17.5, m2s_top + 1.0 + RING)
     lay.box(cell, "met1", 1.1, m2s_top + 1.0, 4.0, m2s_top + 1.0 + RING)
+    # the tied-off gates beside MRC reach VSS on li through the tap strip below
+    tied_bar = p_m2["tied"][0]
+    lay.box(cell, "li", tied_bar.x0, strip.y1 - 0.1, tied_bar.x0 + 0.17, tied_bar.y1)
 
     # G1: GATE BARS TO THE TRUNK
-    # metal-2 buses over the bars stay between the diffusion and the PW1 ring; both feeds leave the
-    # array's left end for a trunk clear of the S1 and S2 plates, which crosses only PW1's ring
+    # Metal-2 buses over the bars stay between the diffusion and the PW1 ring. A metal-3 strap over
+    # each bus, fed from the trunk left of the island, hands the current down along the whole bus. The
+    # S1 and S2 plates stop short of the straps and cross them on metal-4 columns.
     for bar in p_m1["m1_top"]:
-        lay.via(cell, bar.x0, bar.y0, bar.x1, bar.y0 + 0.53, "met1", "met2")
+        lay.path_via(cell, bar.x0, bar.y0, bar.x1, bar.y0 + 0.53, "met1", "met2", "G1TOP", 1)
     for bar in p_m1["m1_bottom"]:
-        lay.via(cell, bar.x0, bar.y1 - 0.53, bar.x1, bar.y1, "met1", "met2")
+        lay.path_via(cell, bar.x0, bar.y1 - 0.53, bar.x1, bar.y1, "met1", "met2", "G1BOTTOM", 1)
     bars_x0, bars_x1 = p_m1["m1_top"][0].x0, p_m1["m1_top"][-1].x1
     top_y0, top_y1 = diff.y1 + 0.02, diff.y1 + 0.76
     bottom_y0, bottom_y1 = diff.y0 - 0.76, diff.y0 - 0.1
-    # each bus feeds the fingers along its length, so it counts as a third of its end-to-end resistance
-    lay.path_box(cell, "met2", bars_x0, top_y0, bars_x1, top_y1, "G1TOP", 0, "spread x")
-    lay.path_box(cell, "met2", bars_x0, bottom_y0, bars_x1, bottom_y1, "G1BOTTOM", 0, "spread x")
-    junction = (top_y0 + bottom_y1) / 2
+    s2_band = (p_m1["S2"][0].y0 + 0.03, p_m1["S2"][0].y1 - 0.27)
+    s1_band = (p_m1["S1"][0].y0 + 0.27, p_m1["S1"][0].y1 - 0.27)
+    top_strap = (s2_band[1] + STRAP_GAP, s2_band[1] + STRAP_GAP + G1_STRAP)
+    bottom_strap = (s1_band[0] - STRAP_GAP - G1_STRAP, s1_band[0] - STRAP_GAP)
     trunk_x0, trunk_x1 = TRUNK
-    lay.path_box(cell, "met2", trunk_x1, top_y0, bars_x0, top_y1, "G1TOP", 1, "x")
-    lay.path_via(cell, trunk_x0, top_y0, trunk_x1, top_y1, "met2", "met3", "G1TOP", 2)
-    lay.path_box(cell, "met3", trunk_x0, junction, trunk_x1, top_y0, "G1TOP", 3, "y")
-    lay.path_box(cell, "met2", trunk_x1, bottom_y0, bars_x0, bottom_y1, "G1BOTTOM", 1, "x")
-    lay.path_via(cell, trunk_x0, bottom_y0, trunk_x1, bottom_y1, "met2", "met3", "G1BOTTOM", 2)
-    lay.path_box(cell, "met3", trunk_x0, bottom_y1, trunk_x1, junction, "G1BOTTOM", 3, "y")
+    junction = (top_strap[0] + bottom_strap[1]) / 2
+    for name, bus, strap, ends in (("G1TOP", (top_y0, top_y1), top_strap, (junction, top_strap[0])),
+                                   ("G1BOTTOM", (bottom_y0, bottom_y1), bottom_strap, (bottom_strap[1], junction))):
+        lay.path_via(cell, bars_x0, max(bus[0], strap[0]), bars_x1, min(bus[1], strap[1]), "met2", "met3", name, 2)
+        # bus and strap are tied along their length, so they hand the current out in parallel
+        lay.path_box(cell, "met2", bars_x0, bus[0], bars_x1, bus[1], name, 3, "spread x")
+        lay.path_box(cell, "met3", bars_x0, strap[0], bars_x1, strap[1], name, 3, "spread x")
+        lay.path_box(cell, "met3", trunk_x0, strap[0], bars_x0, strap[1], name, 4, "x")
+        lay.path_box(cell, "met3", trunk_x0, ends[0], trunk_x1, ends[1], name, 5, "y")
     g1 = lay.path_box(cell, "met3", 0.0, junction - 1.0, trunk_x0, junction + 1.0, "G1", 0, "x")
     rg1 = lay.place(cell, kit["rg1"], 2.3, row_y)
     pad = rg1["r0"][0]
     lay.via(cell, pad.x0 - 0.45, pad.y0 + 0.05, pad.x1 + 0.45, pad.y1 - 0.05, "met1", "met3")
-    lay.box(cell, "met3", trunk_x0, top_y1, trunk_x0 + 2.0, pad.y1 - 0.05)
+    lay.box(cell, "met3", trunk_x0, top_strap[1], trunk_x0 + 2.0, pad.y1 - 0.05)
+
+    def crossings(pieces, band, far, reach):
+        """Join each plate piece over the band to the plate beyond the G1 strap at far: metal-4 columns
+        over the strap, and metal 3 past the strap's end when the piece reaches beyond it."""
+        for piece in pieces:
+            span = min(piece.x1, bars_x1) - piece.x0 - 2 * COLUMN_MARGIN
+            beyond = piece.x1 > bars_x1 + STRAP_GAP + 0.3
+            count = max(int(span // COLUMN_PITCH), 0 if beyond else 1)
+            for index in range(count):
+                x0 = piece.x0 + COLUMN_MARGIN + (index + 0.5) * span / count - COLUMN / 2
+                lay.via(cell, x0, band[0], x0 + COLUMN, band[1], "met3", "met4")
+                lay.via(cell, x0, far[0], x0 + COLUMN, far[1], "met3", "met4")
+                lay.box(cell, "met4", x0, min(band[0], far[0]), x0 + COLUMN, max(band[1], far[1]))
+            if beyond:
+                lay.box(cell, "met3", bars_x1 + STRAP_GAP, min(band[0], reach), piece.x1, max(band[1], reach))
 
     # S1: SOURCES DOWN TO THE BOTTOM EDGE, AROUND THE REPLICA'S SOURCE
-    left, right = p_m1["S1"]
     rs = p_m1["RS"][0]
     hole_x0, hole_x1 = rs.x0 - PLATE_GAP, rs.x1 + PLATE_GAP
-    plate_y1 = left.y1 - 0.27
-    lay.via(cell, left.x0, left.y0, hole_x0, plate_y1, "met2", "met3")
-    lay.via(cell, hole_x1, right.y0, right.x1, plate_y1, "met2", "met3")
-    rs_stack = lay.via(cell, rs.x0, rs.y0, rs.x1, rs.y1 - 0.3, "met2", "met4")
-    lay.box(cell, "met3", left.x0, 0.0, hole_x0, plate_y1)
-    lay.box(cell, "met3", hole_x1, 0.0, right.x1, plate_y1)
-    lay.box(cell, "met3", hole_x0, 0.0, hole_x1, rs.y0 - PLATE_GAP)
-    s1 = lay.Rect("met3", left.x0, 0.0, right.x1, plate_y1)
+    pieces = []
+    for piece in p_m1["S1"]:
+        x0, x1 = (piece.x0, min(piece.x1, hole_x0)) if piece.x0 < rs.x0 else (max(piece.x0, hole_x1), piece.x1)
+        pieces.append(lay.via(cell, x0, s1_band[0], x1, s1_band[1], "met2", "met3"))
+    rs_stack = lay.via(cell, rs.x0, s1_band[0], rs.x1, s1_band[1], "met2", "met4")
+    s1 = lay.box(cell, "met3", pieces[0].x0, 0.0, pieces[-1].x1, bottom_strap[0] - PLATE_CLEAR)
+    crossings(pieces, s1_band, (1.0, s1.y1), s1.y1)
 
     # VSS: TIED-OFF GATES DOWN TO THE GUARD RING
     lay.box(cell, "met1", vss_exit[0], ring_y0 - 0.81, vss_exit[1], tied_pad.y1)
@@ -280,29 +328,38 @@ def draw(kit_folder, labels=False):
     lay.box(cell, "met2", vss_exit[0], 0.5, vss_exit[1], ring_y0 - 0.14)
     lay.via(cell, vss_exit[0], 0.5, vss_exit[1], 0.5 + RING, "met1", "met2")
 
-    # S2: M1 DRAINS UP TO THE CASCODE SOURCES, AROUND THE REPLICA'S DRAIN
-    left, right = p_m1["S2"]
+    # S2: M1 DRAINS UP TO THE CASCODE SOURCES, AROUND BOTH REPLICA DRAINS
     rd = p_m1["RD"][0]
     hole_x0, hole_x1 = rd.x0 - PLATE_GAP, rd.x1 + PLATE_GAP
-    plate_y0, plate_y1 = left.y0 + 0.03, diff.y1 + TAP_TO_DIFF
-    lay.via(cell, left.x0, plate_y0, min(left.x1, hole_x0), left.y1, "met2", "met3")
-    lay.via(cell, max(right.x0, hole_x1), plate_y0, right.x1, right.y1, "met2", "met3")
-    rd_stack = lay.via(cell, rd.x0, plate_y0, rd.x1, rd.y1, "met2", "met4")
-    lay.box(cell, "met3", left.x0, plate_y0, hole_x0, plate_y1)
-    lay.box(cell, "met3", hole_x1, plate_y0, right.x1, plate_y1)
-    lay.box(cell, "met3", hole_x0, rd.y1 + PLATE_GAP, hole_x1, plate_y1)
+    pieces = []
+    for piece in p_m1["S2"]:
+        x0, x1 = (piece.x0, min(piece.x1, hole_x0)) if piece.x0 < rd.x0 else (max(piece.x0, hole_x1), piece.x1)
+        pieces.append(lay.via(cell, x0, s2_band[0], x1, s2_band[1], "met2", "met3"))
+    rd_stack = lay.via(cell, rd.x0, s2_band[0], rd.x1, s2_band[1], "met2", "met4")
+    plate_y0 = top_strap[1] + PLATE_CLEAR
+    crossings(pieces, s2_band, (plate_y0, plate_y0 + 1.0), plate_y0)
+
     m2s_source, m2s_drain = p_m2s["source"][0], p_m2s["drain"][0]
-    m2_source, m2_drain = p_m2["source"][0], p_m2["drain"][0]
     lay.via(cell, m2s_source.x0, m2s_source.y0, m2s_source.x1, m2s_source.y1 - 0.17, "met2", "met3")
-    lay.via(cell, m2_source.x0, m2_source.y0, m2_source.x1, m2_source.y1, "met2", "met3")
-    lay.box(cell, "met3", left.x0, plate_y0, m2_source.x1, row_y - 0.2)
     lay.box(cell, "met3", m2s_source.x0, row_y - 0.3, m2s_source.x1, m2s_source.y1 - 0.17)
-    lay.box(cell, "met3", m2_source.x0, row_y - 0.3, m2_source.x1, m2_source.y1)
+    rd2 = p_m2["RD"][0]
+    hole_x0, hole_x1 = rd2.x0 - PLATE_GAP, rd2.x1 + PLATE_GAP
+    for source in p_m2["S2"]:
+        x0, x1 = (source.x0, min(source.x1, hole_x0)) if source.x0 < rd2.x0 else (max(source.x0, hole_x1), source.x1)
+        lay.via(cell, x0, source.y0, x1, source.y1, "met2", "met3")
+        lay.box(cell, "met3", x0, row_y - 0.3, x1, source.y1)
+    plate_x0 = p_m1["S2"][0].x0
+    plate_x1 = max(pieces[-1].x1, p_m2["S2"][-1].x1)
+    lay.box(cell, "met3", plate_x0, plate_y0, hole_x0, row_y - 0.2)
+    lay.box(cell, "met3", hole_x1, plate_y0, plate_x1, row_y - 0.2)
+    lay.box(cell, "met3", hole_x0, plate_y0, hole_x1, rd2.y0 - PLATE_GAP)
 
     # D1: M2 DRAIN TO THE RIGHT EDGE, RD1 TO VDD
-    d1_y0, d1_y1 = m2_drain.y0 + 0.23, m2_drain.y1
-    lay.via(cell, m2_drain.x0, d1_y0, m2_drain.x1, d1_y1, "met2", "met3")
-    d1 = lay.box(cell, "met3", m2_drain.x0, d1_y0, WIDTH, d1_y1)
+    drains = p_m2["D1"]
+    d1_y0, d1_y1 = drains[0].y0 + 0.23, drains[0].y1
+    for drain in drains:
+        lay.via(cell, drain.x0, d1_y0, drain.x1, d1_y1, "met2", "met3")
+    d1 = lay.box(cell, "met3", drains[0].x0, d1_y0, WIDTH, d1_y1)
     rd1 = lay.place(cell, kit["rd1"], 72.0, d1_y0 - 2.87 - RD1_LENGTH / 2)
     pad = rd1["r1"][0]
     lay.via(cell, pad.x0, d1_y0, pad.x1, pad.y1, "met1", "met3")
@@ -310,19 +367,22 @@ def draw(kit_folder, labels=False):
     lay.via(cell, vdd_pad.x0, vdd_pad.y0, vdd_pad.x1, vdd_pad.y1, "met1", "met4")
 
     # VC2: CASCODE GATES
-    m2_bar, mrc_bar = p_m2["gate"][0], p_mrc["gate"][0]
+    # M2's and MRC's bars join on metal 1 over the tied-off fingers' ends
+    m2_bars = p_m2["m2_top"] + p_m2["mrc_top"]
+    bar_x0, bar_x1 = min(bar.x0 for bar in m2_bars), max(bar.x1 for bar in m2_bars)
+    m2_bar = lay.box(cell, "met1", bar_x0, m2_bars[0].y0, bar_x1, m2_bars[0].y1)
     lay.via(cell, m2_bar.x0, m2_bar.y0, m2_bar.x1, m2_bar.y0 + 0.53, "met1", "met2")
-    lay.via(cell, mrc_bar.x0, mrc_bar.y0, mrc_bar.x1, mrc_bar.y0 + 0.53, "met1", "met2")
-    vc2_bus = lay.box(cell, "met2", m2_bar.x0, m2_bar.y0, mrc_bar.x1, m2_bar.y0 + 1.53)
+    vc2_bus = lay.box(cell, "met2", m2_bar.x0, m2_bar.y0, m2_bar.x1, m2_bar.y0 + 1.53)
     mim_y = vc2_bus.y1 + 0.8
     vc2_column = lay.box(cell, "met2", 45.5, vc2_bus.y0, 46.3, mim_y + 14.7)
 
     # REPLICA: RD, RS AND IB1
     # RD and RS leave through the holes in the S2 and S1 plates on metal 4
-    mrc_source, mrc_drain = p_mrc["source"][0], p_mrc["drain"][0]
-    lay.via(cell, mrc_source.x0, mrc_source.y0, mrc_source.x1, mrc_source.y1, "met2", "met4")
-    lay.box(cell, "met4", rd_stack.x0, rd_stack.y0, rd_stack.x1, mrc_source.y1)
-    lay.box(cell, "met4", rd_stack.x0, mrc_source.y0, mrc_source.x1, mrc_source.y1)
+    rd2_stack = lay.via(cell, rd2.x0, rd2.y0, rd2.x1, rd2.y1, "met2", "met4")
+    jog_y0 = plate_y0 + 1.0 + PLATE_GAP
+    lay.box(cell, "met4", rd_stack.x0, rd_stack.y0, rd_stack.x1, jog_y0 + 0.8)
+    lay.box(cell, "met4", min(rd_stack.x0, rd2.x0), jog_y0, max(rd_stack.x1, rd2.x1), jog_y0 + 0.8)
+    lay.box(cell, "met4", rd2.x0, jog_y0, rd2.x1, rd2_stack.y1)
 
     rs_x = island_x1 + 1.85
     rs_pitch = 2.85 + 0.48
@@ -341,13 +401,18 @@ def draw(kit_folder, labels=False):
     # the strips' lower pads go to VSS through the guard ring
     lay.box(cell, "met1", first["r0"][0].x0, 0.5, last["r0"][0].x1, first["r0"][0].y1)
 
-    ib1_x0, ib1_x1 = MRC_X + 1.54, MRC_X + 2.24
+    # IB1 reaches MRC's drain column from below, past the tied-off gates' bar on metal 1
+    ib1_x0, ib1_x1 = IB1_COLUMN
     ib1_y0 = island_y1 + 0.2
+    ib1_drain = p_m2["stripes"][m2.nets.index("IB1")]
+    landing = (ib1_drain.cx - 0.35, strip.y1 + 0.16, ib1_drain.cx + 0.35, row_y - 0.2)
     lay.box(cell, "met1", ib1_exit[0], mr_pad.y0, ib1_exit[1], ring_y1 + 0.81)
     lay.via(cell, ib1_exit[0], ring_y1 + 0.14, ib1_exit[1], ring_y1 + 0.81, "met1", "met2")
     lay.box(cell, "met2", ib1_exit[0], ring_y1 + 0.14, ib1_exit[1], ib1_y0 + 0.5)
-    lay.box(cell, "met2", ib1_exit[0], ib1_y0, ib1_x1, ib1_y0 + 0.5)
-    lay.box(cell, "met2", mrc_drain.x0, mrc_drain.y0, ib1_x1, mrc_drain.y1)
+    lay.box(cell, "met2", min(ib1_exit[0], landing[0]), ib1_y0, max(ib1_exit[1], ib1_x1), ib1_y0 + 0.5)
+    lay.box(cell, "met2", landing[0], ib1_y0, landing[2], landing[3])
+    lay.via(cell, *landing, "met1", "met2")
+    lay.box(cell, "met1", ib1_drain.x0, landing[1], ib1_drain.x1, ib1_drain.y0)
     channel_y = mim_y + 23.86 + 0.45
     lay.box(cell, "met2", ib1_x0, ib1_y0, ib1_x1, channel_y + 0.8)
 
