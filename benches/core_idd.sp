@@ -13,7 +13,7 @@ VLG logain 0 0
 * COILS AND LOADS
 * the coils as in the top level, C1's 5.4 pF behind LG, M5's gate on D2 and the buffer's mirror
 * diode on IB3
-XLG gl g1 coil lind=7.2n
+XLG gl g1 coil lind=6n
 CIN gl 0 5.4p
 XLS s1 0 coil lind=0.65n
 XLD1 vdd d1 coil lind=8n

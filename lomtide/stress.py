@@ -30,7 +30,7 @@ def core(version, suffix):
 VDD_{version} vdd_{version} 0 {{vdd}}
 IREF_{version} vdd_{version} iref_{version} 100u
 VLG_{version} logain_{version} 0 0
-XLG_{version} gl_{version} g1_{version} coil lind=7.2n
+XLG_{version} gl_{version} g1_{version} coil lind=6n
 XLS_{version} s1_{version} 0 coil lind=0.65n
 XLD1_{version} vdd_{version} d1_{version} coil lind=8n
 XLD2_{version} vdd_{version} p2_{version} coil lind=2n
