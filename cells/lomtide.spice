@@ -18,13 +18,15 @@ XCIND RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCINE RFIN A sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LOW-GAIN ATTENUATOR
-* series 200 ohm and shunt 52 ohm cut the gate swing by about 11 dB on the extracted core and keep Zin near 50 ohm
+* series 200 ohm and shunt 65 ohm cut the gate swing by about 11 dB on the extracted core and keep Zin near 50 ohm
 XRSER A B VSS sky130_fd_pr__res_high_po w=5.73 l=2.35
-XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=0.8
-* 160 um: about 5 ohm on in low gain, in series with RSH, so its spread at ss_hot moves low-gain S11 little
-XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-* 300 um: 2.5 ohm across RSER in high gain; a wider switch's junctions at A and B cost more NF than its channel saves
-XMBP A GBP B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+XRSH A SH VSS sky130_fd_pr__res_high_po w=11.5 l=1
+* 60 um: 13 ohm on in low gain, in series with RSH; 43 fF off in high gain. A wider switch steadies
+* low-gain S11 at ss_hot but its junctions cost high-gain NF.
+XMSH SH LGEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* 200 um: 3.8 ohm across RSER in high gain. Its junctions at A and B carry the body network's noise,
+* so a wider switch gains little NF and costs low-gain S11.
+XMBP A GBP B VSS sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 * 11 kohm lets the bypass gate follow the channel at RF
 XRGBP HGEN GBP VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 * DC reference of the switch channels; 10 kohm, because with C1 and CIN it sets the tail of a mode change
@@ -51,7 +53,7 @@ XC1C B C sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG GL G1 sky130_fd_pr__res_generic_po w=172.8 l=5 r=1.279
 
 * COILS
-* LG at 6 nH puts the high-gain S11 notch at 2.44 GHz at tt on the extracted core; its loss is the
+* LG at 6 nH puts the high-gain S11 notch at 2.43 GHz at tt on the extracted core; its loss is the
 * largest noise term, so it is as small as the match allows
 XLG C GL coil lind=6n
 XLS S1 VSS coil lind=0.65n
