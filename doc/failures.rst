@@ -163,3 +163,55 @@ from the transistors' two-tone run (make iip3). In low gain the output's phase m
 up to -10 dBm while its gain moves by 0.13 dB, so most of the third-order term is AM-PM, which IM3
 sees and the gain does not. a3 is now fitted as a complex number to the gain and the phase, and the
 model's real a3 takes its magnitude.
+
+Cascode replicas on their own diffusion
+---------------------------------------
+
+With MR and MR3 moved inside their arrays, the stress bench still read M1 6.8 percent and M3 6.3 percent
+high at ff_cold. The cascode replicas MRC and MR3C were single fingers on diffusions of their own, with
+a stress term of 5.3 per um against 0.44 and 0.60 for M2 and M4, so RD and RD3 sat away from M1's and
+M3's drains and the short channels followed. With the cascode replicas' sa and sb set by hand to their
+arrays' mean, the change fell under 1 percent. MRC now sits on M2's diffusion and MR3C on M4's, which is
+40 fingers of 4 um like M3, each between tied-off gates. Every stress row is then under 0.6 percent.
+
+G1's buses fed from one end
+---------------------------
+
+Keeping G1's metal-2 buses clear of the S1 and S2 plates cut G1's extracted wiring from 125 to 91 fF,
+but the buses had to narrow to about 0.7 um between the diffusion and PW1's ring. Fed from the array's
+left end, each bus hands its current out along 49 um and counts as a third of its end-to-end
+resistance: 1.72 ohm more in Rg, which raised Rg's share of F - 1 at ff_hot from 0.071 to 0.135 and NF
+by about 0.1 dB. The buses are now fed along their length, and the trunk reads 0.44 ohm.
+
+Sweeps without the switches' junctions
+--------------------------------------
+
+A first sweep of the attenuator's switch widths against LG rewrote the switch lines without ad, as, pd
+and ps. ngspice then drew the switches with no junctions, and NF at ff_hot read 0.2 dB low (3.54 dB
+against 3.74 dB for the same circuit with its junctions). The junctions at nodes A and B carry the
+body resistor network's noise, so a wider bypass switch saves less in channel noise than it adds there.
+Every figure below comes from the sweep that was repeated with the junctions scaled to the width.
+
+NF at ff_hot: three attempts at 3.5 dB
+--------------------------------------
+
+The aim was 3.5 dB of high-gain NF at ff_hot over 30 samples, from 3.80 dB nominal and 3.84 dB over the
+samples on the signed-off core. F - 1 had to fall from 1.40 to about 1.21. Each attempt was run with
+``signoff sim signoff/lomtide.toml noise --corner ff_hot`` on the extracted core.
+
+- Attempt 1, the re-centred input. On the redrawn core, with G1's wiring at 91 fF, LG came down from 7.2
+  to 6.0 nH, which puts the S11 notch at 2.43 GHz at tt and cuts the gate coil's loss. Together with the
+  second attempt's RD1 this moved NF from 3.65 dB (LG 6.8 nH) to 3.61 dB. LG under 6 nH gave nothing
+  more (3.62 dB at 5.8 nH) and pushed the notch above the band at ff_cold.
+- Attempt 2, the first stage's load and M1's gate feed. RD1 went from 235 to 420 ohm, so the first
+  stage's gain keeps the later stages' noise smaller (3.74 dB with 235 ohm, 3.60 dB with 420 ohm, LG
+  6.5 nH, before the bus repair). The buses' 1.7 ohm went back to 0.44 ohm.
+- Attempt 3, the low-gain switches. A 300 um bypass switch read 3.64 dB against 3.62 dB for 200 um at
+  LG 6.4 nH, and a 160 um shunt switch 3.72 dB, because of their junctions. On the schematic, halving
+  M2S to M2's width took 0.04 dB off, and a 576 um M1 with LG 5.9 nH nothing. We kept M2S, because
+  halving it raises low-gain S21 by 3.4 dB towards the output stages' limits.
+
+The best figure is 3.61 dB nominal at ff_hot. At that corner M1 (0.37 of F - 1), the gate coil (0.36)
+and the cascode M2 (0.20) take three quarters of F - 1, and the gate coil's share is set by its Q of 12
+and the inductance the match needs. 3.5 dB would need about 0.15 of F - 1 more from these three, which
+means a higher-Q gate coil, less capacitance at M2's source, or a bypass-free low-gain path.
