@@ -211,7 +211,8 @@ samples on the signed-off core. F - 1 had to fall from 1.40 to about 1.21. Each 
   M2S to M2's width took 0.04 dB off, and a 576 um M1 with LG 5.9 nH nothing. We kept M2S, because
   halving it raises low-gain S21 by 3.4 dB towards the output stages' limits.
 
-The best figure is 3.61 dB nominal at ff_hot. At that corner M1 (0.37 of F - 1), the gate coil (0.36)
-and the cascode M2 (0.20) take three quarters of F - 1, and the gate coil's share is set by its Q of 12
-and the inductance the match needs. 3.5 dB would need about 0.15 of F - 1 more from these three, which
-means a higher-Q gate coil, less capacitance at M2's source, or a bypass-free low-gain path.
+The best figure is 3.61 dB nominal at ff_hot (make noise-budget on the final sources). There M1 (0.37 of
+F - 1), the gate coil (0.31), the cascode M2 (0.19) and the attenuator's switches (0.14) take three
+quarters of F - 1 = 1.30, and the gate coil's share is set by its Q of 12 and the inductance that the
+match needs. 3.5 dB over 30 samples would need about 0.09 of F - 1 less, which means a higher-Q gate
+coil, less capacitance at M2's source, or a low-gain path with no switch on the high-gain input.
