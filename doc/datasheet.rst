@@ -329,7 +329,7 @@ LS, because RD1 and the low-gain steering device carry part of it past Ld1.
 Area
 ----
 
-lna_core is 200 x 150.4 um (30083 um2), from ``make layout``. The coils, CIN, C1, C4 and the
+lna_core is 200 x 149.4 um (29879 um2), from ``make layout``. The coils, CIN, C1, C4 and the
 attenuator and buffer devices lie outside the drawn core and are not drawn.
 
 .. image:: lna_core.png
@@ -339,9 +339,9 @@ Noise
 -----
 
 F - 1 in high gain at 2.45 GHz by contributor, from ngspice's per-device noise contributions in
-``make noise-budget`` (benches/noise_budget.sp) on the sources of commit 8dd1c2a. The source and load
-are noiseless, and each share is the contributor's output noise over the source's own, 4 k T0 Rs times
-the power gain (T0 = 290 K).
+``make noise-budget`` (benches/noise_budget.sp) on the extracted core of the final sources (the CI run's
+commit). The source and load are noiseless, and each share is the contributor's output noise over the
+source's own, 4 k T0 Rs times the power gain (T0 = 290 K).
 
 .. list-table::
    :header-rows: 1
@@ -351,70 +351,106 @@ the power gain (T0 = 290 K).
      - tt, share
      - ss_hot, F - 1
      - ss_hot, share
+     - ff_hot, F - 1
+     - ff_hot, share
    * - gate coil LG
-     - 0.257
-     - 29.7 %
-     - 0.384
-     - 29.1 %
+     - 0.214
+     - 25.4 %
+     - 0.320
+     - 24.3 %
+     - 0.310
+     - 23.9 %
    * - M1
-     - 0.198
-     - 23.0 %
-     - 0.308
-     - 23.3 %
+     - 0.227
+     - 26.9 %
+     - 0.343
+     - 26.1 %
+     - 0.374
+     - 28.8 %
    * - cascode M2
-     - 0.128
-     - 14.8 %
-     - 0.218
-     - 16.5 %
+     - 0.142
+     - 16.8 %
+     - 0.259
+     - 19.7 %
+     - 0.193
+     - 14.9 %
    * - attenuator switches (bypass on, shunt off)
      - 0.085
-     - 9.9 %
+     - 10.1 %
      - 0.148
-     - 11.2 %
+     - 11.3 %
+     - 0.139
+     - 10.7 %
    * - Rg
-     - 0.062
-     - 7.2 %
+     - 0.074
+     - 8.8 %
+     - 0.103
+     - 7.8 %
      - 0.087
-     - 6.6 %
-   * - rest of stage 1 (RD1, Ld1, RG1, replica)
-     - 0.060
-     - 6.9 %
-     - 0.078
-     - 5.9 %
-   * - stage 2
-     - 0.041
+     - 6.7 %
+   * - rest of stage 1 (RD1, Ld1, RG1, replica, PW1's diode)
+     - 0.045
+     - 5.4 %
+     - 0.063
      - 4.8 %
-     - 0.054
-     - 4.1 %
+     - 0.075
+     - 5.8 %
+   * - stage 2
+     - 0.022
+     - 2.7 %
+     - 0.032
+     - 2.4 %
+     - 0.061
+     - 4.7 %
    * - attenuator resistors
      - 0.013
-     - 1.5 %
+     - 1.6 %
      - 0.017
      - 1.3 %
+     - 0.020
+     - 1.5 %
    * - LS
-     - 0.012
-     - 1.4 %
-     - 0.018
-     - 1.4 %
+     - 0.016
+     - 1.9 %
+     - 0.024
+     - 1.8 %
+     - 0.026
+     - 2.0 %
    * - buffer
+     - 0.004
+     - 0.5 %
      - 0.006
-     - 0.8 %
-     - 0.009
-     - 0.7 %
+     - 0.4 %
+     - 0.014
+     - 1.1 %
    * - bias
-     - 0.0005
-     - 0.1 %
+     - 0.0003
+     - 0.0 %
+     - 0.0003
+     - 0.0 %
      - 0.0004
      - 0.0 %
    * - sum (NF)
-     - 0.864 (2.70 dB)
+     - 0.844 (2.66 dB)
      - 100 %
-     - 1.322 (3.66 dB)
+     - 1.315 (3.65 dB)
      - 100 %
+     - 1.298 (3.61 dB)
+     - 100 %
+   * - flicker noise, part of the sum
+     -
+     - 4.8 %
+     -
+     - 2.9 %
+     -
+     - 3.9 %
 
-The later stages (stage 2, the buffer and the bias) add under 6 % of F - 1. The gate coil's loss and
-M1 lead. The largest term that the low-gain function costs is the bypass switch, whose 3.8 ohm channel
-lies in series with the input in high gain.
+The gate coil's loss, M1 and the cascode M2 take two thirds of F - 1 at every corner; the later stages
+(stage 2, the buffer and the bias) add under 6 %. The largest term that the low-gain function costs is
+the attenuator's switches: the bypass switch's 3.8 ohm channel in series with the input, and the
+junctions of both switches, which carry the body resistor network's noise onto nodes A and B.
+Flicker noise is the stated share of the added noise; ngspice's sp analysis leaves it out and so reads
+about 0.1 dB lower than .noise, which the rows use.
 
 .. image:: plots/nf_hg.png
    :width: 500
@@ -574,10 +610,11 @@ Not run
 -------
 
 - The transistors' two-tone test at corners other than tt, and the noise budget at corners other than
-  tt and ss_hot.
+  tt, ss_hot and ff_hot.
 - Mismatch samples of the model bench, the transient bench and the linearity figures.
 - Antenna and density rules on the drawn core (signoff does not run them on this cell), and any layout
   of the attenuator, the buffer, the capacitors and the coils.
-- The kit's pw2dn diode on PW1 (its zero-bias capacitance stands in, signoff/pending).
+- The stress terms (sa, sb, sd) on the extracted core: Magic writes none, so the stress bench judges the
+  core's schematic with the drawn values instead (signoff/pending, a 'tool:' row).
 - A transient step below 50 ps in the tran bench: at 12.5 ps the two-tone work read the HG fundamental
   about 0.5 dB higher, so the tran bench's HG gain may read that much low.

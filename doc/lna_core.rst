@@ -5,7 +5,7 @@ Layout of lna_core
    :width: 600
 
 lna_core is drawn by ``layout/lna_core.py`` with gdstk into ``build/gds/lna_core.gds`` (``make layout``).
-It is 200 x 150.4 um. The MOS devices are drawn by ``layout/draw.py``; the res_high_po resistors and the
+It is 200 x 149.4 um. The MOS devices are drawn by ``layout/draw.py``; the res_high_po resistors and the
 cap_mim_m3_1 capacitors come from Magic's own sky130 device generator, which the script runs in batch and
 reads back. Every wire is placed by the block scripts. There is no router.
 

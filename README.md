@@ -135,7 +135,7 @@ the transistors, and a cold start with LOGAIN open) are in doc/crossings.rst.
 
 | cell | file | contents |
 |---|---|---|
-| lomtide | cells/lomtide.spice | top level: CIN, the low-gain attenuator, C1, the four coils, Rg, lna_core, lna_buffer, MIM plate and PW1 well estimates, wire loads of the routes outside the core |
+| lomtide | cells/lomtide.spice | top level: CIN, the low-gain attenuator, C1, the four coils, Rg, lna_core, lna_buffer, MIM plate estimates, PW1's diode to the deep n-well, wire loads of the routes outside the core |
 | lna_core | cells/lna_core.spice | the drawn core: input stage, interstage and bias |
 | lna_stage1 | cells/lna_stage1.spice | M1 in PW1 with its body resistor, cascode M2, replica with its own cascode, RG1, RD1, low-gain steering |
 | lna_stage2 | cells/lna_stage2.spice | C2, M3 with its cascoded replica and RG2, cascode M4, shunt-peak resistor RL2 |
@@ -160,7 +160,7 @@ From the repository root:
 
 | command | what it does |
 |---|---|
-| `make layout` | draws lna_core into build/gds/lna_core.gds and prints the gate resistance and PW1 well that the top level carries |
+| `make layout` | draws lna_core into build/gds/lna_core.gds and prints the gate resistance and PW1 diode that the top level carries, each device's sa, sb and sd, and the resistance of the tagged current paths |
 | `make signoff` | builds the gm/ID tables and the layout, runs `signoff run` on every configuration in signoff/, prints the results tables |
 | `make test` | builds the layout, runs the measurement and layout tests (pytest), then the same sign-off |
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner on the extracted core, while designing |
@@ -168,7 +168,7 @@ From the repository root:
 | `make crossings` | sparam, noise, startup, bias_op and a start-up with LOGAIN open at the four crossings, outside CI; logs in build/crossings |
 | `make model` | compiles model/lomtide.va with OpenVAF into build/model/lomtide.osdi |
 | `make iip3` | the transistors' two-tone IIP3 in both modes at tt, outside CI (build/iip3) |
-| `make noise-budget` | the HG noise factor split by contributor at tt and ss_hot, outside CI |
+| `make noise-budget` | the HG noise factor split by contributor at tt, ss_hot and ff_hot, with the flicker share, outside CI |
 | `make views` | Touchstone files of the whole IP (extracted core) in both modes at every corner, in build/views |
 | `make plots` | the datasheet's plots in doc/plots from the run folders of the last `make signoff` (needs matplotlib) |
 
@@ -182,8 +182,12 @@ installs, and matplotlib 3.11.2 for `make plots`, which CI does not run.
 ## Verification
 
 The locked rows and corners are in signoff/lomtide.limits.toml. signoff/lomtide.toml adds the benches,
-the layout key of lna_core, the model bench, the two planted circuit faults and rows of our own for
-the plan's rules.
+the layout key of lna_core, the model bench, the stress bench, the planted faults and rows of our own
+for the plan's rules. Magic's extraction writes no sa, sb or sd, so no extracted run sees the stress
+terms of the kit's MOS models. The stress bench stands in: it simulates lna_core's schematic under the
+cell names lna_core_lod and lna_core_plain, which no configuration lists, with the distances that
+layout/measure.py reads from the GDS and without them. signoff/pending holds this as its one row, whose
+reason starts with 'tool:'.
 signoff/lomtide_core.toml (kind analog) checks the drawn core alone: DRC in the kit's KLayout deck and
 Magic, LVS in netgen, the extraction, the core's own HG supply current at tt, ss_hot and ff_cold, and
 the planted layout fault.
@@ -199,7 +203,8 @@ the planted layout fault.
 | startup_open | benches/startup_open.sp | cold start with LOGAIN open; run by `make crossings` only |
 | model | model/fit.py (command) | the transistors' S-parameters, noise and stepped compression in both modes, the fit, then the compiled model: lg_iip3_dbm, hg_iip3_dbm, s21_error_db, NF of model and transistors, the bypass switch's clipping level, LG HD2 and HD3 at -12 dBm (doc/model.rst) |
 | two_tone | benches/two_tone.sp | the transistors' two-tone IIP3 in both modes; `make iip3` only |
-| noise_budget | benches/noise_budget.sp | HG noise factor by contributor at 2.45 GHz; `make noise-budget` only |
+| noise_budget | benches/noise_budget.sp | HG noise factor by contributor at 2.45 GHz and the flicker share; `make noise-budget` only |
+| stress | lomtide/stress.py (command) | lna_core's schematic with the drawn sa, sb and sd and without them, one operating point a mode: M1's, M3's and each bias output's current and its change |
 | block_current | benches/block_current.sp | supply current of each block in both modes; no row reads it |
 
 | fault | patch | caught by |
@@ -207,6 +212,7 @@ the planted layout fault.
 | buffer sink ratio | tests/faults/buffer_sink_ratio.patch | hg_idd |
 | n-well ring around PW1 narrowed to 1.2 um | tests/faults/pw1_ring_narrow.patch | drc (nwell.6) |
 | lna_core's LOGAIN input tied to VSS at the top level | tests/faults/core_mode_tied_low.patch | lg_iip3 (model fitted with the slip) |
+| MR back on a two-finger diffusion of its own at M1's array end (layout and schematic, DRC and LVS clean) | tests/faults/replica_own_diffusion.patch | stress_m1 |
 
 ## CI time
 
