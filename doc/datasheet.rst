@@ -79,11 +79,14 @@ expects a steady gain.
 Performance
 -----------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit 440d3ed (``signoff run
-signoff/lomtide.toml``), unless the row says otherwise. "Extracted core" means lna_core from its Magic
+The rows' figures below come from ``.ci/run`` on a clean clone of commit 3387547 (``signoff run
+signoff/lomtide.toml``, with lna_core redrawn for matched stress). The tables after the rows' table
+(supply current by block, linearity, start-up and the plots) were not run again for this circuit and
+still come from the earlier commits that each names, whose first stage had a 235 ohm RD1 and a 7.2 nH
+LG, so their gains read about 2 dB lower than this circuit's. "Extracted core" means lna_core from its Magic
 extraction with the buffer, the coils and the top level as schematic. "Model" means the Verilog-A model
 fitted at that corner from the same circuit (doc/model.rst). Mismatch rows take 30 fixed-seed samples at
-tt. The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high),
+tt, and hg_nf_mc_ff_hot at ff_hot. The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high),
 ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives low).
 
 .. list-table::
@@ -97,200 +100,224 @@ ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives
      - from
    * - hg_s21, HG S21 lowest in band
      - at least 13 dB
-     - 23.9
-     - 17.8
+     - 26.2
+     - 21.3
      - ff_hot
      - extracted core
    * - hg_nf, HG NF at 2.45 GHz
      - at most 4 dB
-     - 2.70
-     - 3.80
-     - ff_hot
+     - 2.66
+     - 3.65
+     - ss_hot
      - extracted core
    * - hg_s11, HG S11 highest in band
      - at most -10 dB
-     - -13.4
-     - -12.6
-     - ss_cold
+     - -16.4
+     - -14.1
+     - ss_hot
      - extracted core
    * - hg_k, HG Rollett K, 0.1 to 10 GHz
      - at least 1
-     - 1450
-     - 1150
+     - 1380
+     - 1200
      - ff_cold
      - extracted core
    * - hg_delta, HG abs(delta)
      - at most 1
      - 0.877
-     - 0.913
+     - 0.912
      - ff_cold
      - extracted core
    * - hg_idd, HG supply current
      - at most 16 mA at tt
-     - 12.7
-     - -
+     - 12.5
+     - 12.5
      - tt
      - extracted core
    * - lg_s11, LG S11 highest in band
      - at most -10 dB
-     - -13.7
-     - -11.8
+     - -13.4
+     - -11.6
      - ss_hot
      - extracted core
    * - lg_k, LG Rollett K
      - at least 1
-     - 4.61e5
-     - 1.88e5
+     - 4.99e+05
+     - 2.18e+05
      - ff_cold
      - extracted core
    * - lg_delta, LG abs(delta)
      - at most 1
-     - 0.710
+     - 0.71
      - 0.791
      - ff_cold
      - extracted core
    * - lg_idd, LG supply current
      - at most 7 mA at tt
-     - 6.26
-     - -
+     - 6.21
+     - 6.21
      - tt
      - extracted core
    * - lg_iip3, LG IIP3 at 2.45 GHz
      - at least -6 dBm
-     - +3.34
-     - +0.77
-     - ff_cold
+     - -0.738
+     - -3.60
+     - ss_cold
      - model
    * - model_s21, model against transistors, S21 at 2.45 GHz
      - at most 0.5 dB
-     - 0.0025
-     - 0.0035
-     - ss_cold
+     - 0.0002
+     - 0.00367
+     - ff_cold
      - model
    * - func_tt, HG transient gain, -40 dBm tone
      - at least 13 dB at tt
-     - 23.5
-     - -
+     - 25.8
+     - 25.8
      - tt
      - extracted core
    * - func, the same at every corner
      - at least 13 dB
-     - 23.5
-     - 17.5
+     - 25.8
+     - 21.1
      - ff_hot
      - extracted core
    * - hg_startup, HG settling after a cold ramp
      - at most 5 us
-     - 1.17
-     - 1.61
-     - ss_cold
+     - 1.18
+     - 1.54
+     - ss_hot
      - extracted core
    * - lg_startup, LG settling after a cold ramp
      - at most 5 us
-     - 1.45
-     - 1.72
+     - 1.46
+     - 1.73
      - ss_cold
      - extracted core
    * - hg_s21_mc, 30 samples
      - at least 13 dB
-     - 24.0 (mean)
-     - 23.1
-     - sample 18
+     - -
+     - 25.0
+     - tt sample 17
      - extracted core
    * - hg_nf_mc, 30 samples
      - at most 4 dB
-     - 2.71 (mean)
-     - 2.74
-     - sample 16
+     - -
+     - 2.70
+     - tt sample 10
      - extracted core
    * - hg_s11_mc, 30 samples
      - at most -10 dB
-     - -13.4 (mean)
-     - -13.1
-     - sample 27
+     - -
+     - -16.0
+     - tt sample 16
      - extracted core
    * - lg_s11_mc, 30 samples
      - at most -10 dB
-     - -13.7 (mean)
-     - -13.6
-     - sample 14
+     - -
+     - -13.3
+     - tt sample 14
      - extracted core
    * - hg_idd_mc, 30 samples
      - at most 16 mA
-     - 12.7 (mean)
+     - -
      - 13.3
-     - sample 28
+     - tt sample 16
      - extracted core
    * - lg_idd_mc, 30 samples
      - at most 7 mA
-     - 6.27 (mean)
-     - 6.70
-     - sample 28
+     - -
+     - 6.73
+     - tt sample 16
      - extracted core
    * - hg_nf_typ, stretch
      - at most 3.2 dB at tt
-     - 2.70
-     - -
+     - 2.66
+     - 2.66
      - tt
      - extracted core
    * - hg_ripple, stretch, HG S21 across the band
      - at most 1 dB
-     - 0.336
-     - 0.390
+     - 0.253
+     - 0.337
      - ss_cold
      - extracted core
    * - hg_s22 (project)
      - at most -10 dB
      - -16.7
-     - -12.1
+     - -12.2
      - ff_cold
      - extracted core
    * - lg_s22 (project)
      - at most -10 dB
-     - -17.5
-     - -14.6
+     - -17.4
+     - -14.5
      - ss_hot
      - extracted core
    * - body_bias, PW1 over M1's source (project)
      - at most 0.3 V
-     - 0.212
-     - 0.241
+     - 0.211
+     - 0.239
      - ss_hot
      - extracted core
    * - rfin_dc_hg, DC into RFIN (project)
      - at most 10 nA
      - 0.074
-     - 0.429
+     - 0.427
      - ss_hot
      - extracted core
    * - rfin_dc_lg (project)
      - at most 10 nA
      - 0.074
-     - 0.429
+     - 0.427
      - ss_hot
      - extracted core
    * - lg_gate_cut, M1's gate swing HG over LG (project)
      - at least 10 dB
-     - 11.3
-     - 10.8
+     - 11.2
+     - 10.7
      - ff_hot
      - extracted core
    * - mode_step_to_lg (project)
      - at most 1 us
-     - 0.604
-     - 0.704
+     - 0.605
+     - 0.703
      - ss_cold
      - extracted core
    * - mode_step_to_hg (project)
      - at most 1 us
      - 0.555
-     - 0.667
+     - 0.666
      - ss_hot
      - extracted core
+   * - hg_nf_mc_ff_hot, HG NF over 30 samples at ff_hot (project)
+     - at most 4 dB
+     - -
+     - 3.68
+     - ff_hot sample 19
+     - extracted core
+   * - stress_m1, M1's current with the drawn stress (project)
+     - at most 5 %
+     - 0.227
+     - 0.529
+     - ff_hot
+     - core schematic, drawn sa, sb and sd
+   * - stress_m3, M3's current with the drawn stress (project)
+     - at most 5 %
+     - 0.143
+     - 0.256
+     - ff_cold
+     - core schematic, drawn sa, sb and sd
+   * - stress_bias, bias outputs with the drawn stress (project)
+     - at most 5 %
+     - 0.0667
+     - 0.517
+     - ss_hot
+     - core schematic, drawn sa, sb and sd
    * - core_hg_idd, lna_core alone (project)
      - at most 11 mA
-     - 8.73
-     - 9.95
+     - 8.59
+     - 9.31
      - ff_cold
      - extracted core
 

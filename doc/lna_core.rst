@@ -48,8 +48,11 @@ Stage 1
   on VSS between S1 and RS, and every terminal of the end dummies is on S1.
 - Each of M1's two stretches runs into a poly bar at its top and bottom, 256 poly contacts in all.
   MR's gate bar lies at the top between M1's bars, and the tied-off gates join below their own. Metal-2
-  buses over M1's bars stay between the diffusion and the PW1 ring and feed a metal-3 trunk left of the
-  island, outside the S1 and S2 plates. The extraction holds 91 fF of wiring on G1.
+  buses over M1's bars stay between the diffusion and the PW1 ring, each with a 1.3 um metal-3 strap
+  over it tied by vias along its length, and both feed a metal-3 trunk left of the island. The S1 and
+  S2 plates stop short of the straps and cross them on metal-4 columns. The buses, straps and trunk add
+  0.44 ohm to Rg, and the extraction of the final sources (``signoff extract``) holds 97.8 fF of wiring
+  on G1 (35.9 fF to PW1, 26.4 to S1, 26.0 to S2), against 125 fF for the first drawing.
 - M1 and MR sit in PW1, an isolated p-well over deep n-well. The n-well ring (1.55 um, 0.45 um outside
   the deep n-well) carries an n-tap ring on VDD. Inside, a p-tap ring on PW1 lies 0.9 um above and
   below the diffusion and 0.55 um from its ends, under the 1.1 um within which Magic joins the derived
@@ -57,7 +60,9 @@ Stage 1
   well is 465 um2 with 122.3 um of edge.
 - S1 leaves on a metal-3 plate the width of the array. S2 joins M1's drains to the sources of M2 and
   M2S on one metal-3 plate. RS and RD rise through holes in the two plates to metal 4.
-- M2S is 24 fingers of 20 um, so the extraction holds fewer devices.
+- M2 and its cascode replica MRC share one diffusion of 5 um fingers: two dummies, 42 fingers of M2,
+  a tied-off gate, MRC, a tied-off gate, 6 fingers of M2 and two dummies, so that the replica's drain
+  RD follows M1's drain on silicon. M2S is 24 fingers of 20 um, so the extraction holds fewer devices.
 - A p+ guard ring on VSS surrounds the stage, with tap strips wherever the 15 um latch-up reach asks.
 
 Stage 2 and the bias block

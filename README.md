@@ -25,100 +25,64 @@ the size that the layout draws. RO is the buffer's output resistor.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 440d3ed (`signoff run` on each
-configuration in signoff/). The circuit is that of 2a788eb and 37b72e9, whose CI runs gave the same
-transistor figures. lna_core is simulated from its Magic extraction (289 MOS devices and 2393 fF of
-wiring); the buffer, the coils and the top level (CIN, the attenuator, C1, Rg, the MIM plate and PW1
-well estimates, and the wire loads of the routes outside the core) are schematic. signoff prints every
-row as "met on the schematic" because part of the circuit is schematic. The two model rows judge the
-Verilog-A model (model/lomtide.va), fitted at each corner to that same circuit by the model bench. The
-corners are the five locked ones: tt (1.8 V, 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C,
-passives high), ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff, 1.62 V, 85 C, passives low).
-Mismatch rows run 30 fixed-seed samples at tt. Both configurations ended in SIGNOFF PASS:
-signoff/lomtide.toml (30 of 30 rows, 2 of 2 faults) and signoff/lomtide_core.toml (DRC, LVS,
-extraction, its row and its fault). The datasheet is doc/datasheet.rst.
+The figures below come from `.ci/run` on a clean clone of commit 3387547 (`signoff run` on each
+configuration in signoff/). lna_core is simulated from its Magic extraction; the buffer, the coils and
+the top level (CIN, the attenuator, C1, Rg, PW1's diode, the MIM plate estimates and the wire loads of
+the routes outside the core) are schematic. signoff prints every row as "met on the schematic" because
+part of the circuit is schematic. The two model rows judge the Verilog-A model (model/lomtide.va),
+fitted at each corner to that same circuit by the model bench. The stress rows judge lna_core's
+schematic with the sa, sb and sd drawn in the GDS against the same netlist without them, because the
+extraction carries none. The corners are the five locked ones: tt (1.8 V, 27 C), ss_hot and ss_cold
+(ss, 1.62 V, 85 and -40 C, passives high), ff_cold (ff, 1.98 V, -40 C, passives low) and ff_hot (ff,
+1.62 V, 85 C, passives low). Mismatch rows run 30 fixed-seed samples at tt, and hg_nf_mc_ff_hot at
+ff_hot. Both configurations ended in SIGNOFF PASS: signoff/lomtide.toml (34 of 34 rows, 3 of 3 faults) and signoff/lomtide_core.toml (DRC, LVS, extraction, its row and its fault). The datasheet is doc/datasheet.rst.
 
 | row | limit | tt | worst | where | unit | from |
 |---|---|---|---|---|---|---|
-| hg_s21 | at least 13 | 23.9 | 17.8 | ff_hot | dB | extracted core |
-| hg_nf | at most 4 | 2.70 | 3.80 | ff_hot | dB | extracted core |
-| hg_s11 | at most -10 | -13.4 | -12.6 | ss_cold | dB | extracted core |
-| hg_k | at least 1 | 1450 | 1150 | ff_cold |  | extracted core |
-| hg_delta | at most 1 | 0.877 | 0.913 | ff_cold |  | extracted core |
-| hg_idd | at most 16 | 12.7 | 12.7 | tt | mA | extracted core |
-| lg_s11 | at most -10 | -13.7 | -11.8 | ss_hot | dB | extracted core |
-| lg_k | at least 1 | 4.61e+05 | 1.88e+05 | ff_cold |  | extracted core |
-| lg_delta | at most 1 | 0.710 | 0.791 | ff_cold |  | extracted core |
-| lg_idd | at most 7 | 6.26 | 6.26 | tt | mA | extracted core |
-| lg_iip3 | at least -6 | 3.34 | 0.770 | ff_cold | dBm | model |
-| model_s21 | at most 0.5 | 0.0025 | 0.0035 | ss_cold | dB | model |
-| func_tt | at least 13 | 23.5 | 23.5 | tt | dB | extracted core |
-| func | at least 13 | 23.5 | 17.5 | ff_hot | dB | extracted core |
-| hg_startup | at most 5 | 1.17 | 1.61 | ss_cold | us | extracted core |
-| lg_startup | at most 5 | 1.45 | 1.72 | ss_cold | us | extracted core |
-| hg_s21_mc | at least 13 | - | 23.1 | tt sample 18 | dB | extracted core |
-| hg_nf_mc | at most 4 | - | 2.74 | tt sample 16 | dB | extracted core |
-| hg_s11_mc | at most -10 | - | -13.1 | tt sample 27 | dB | extracted core |
-| lg_s11_mc | at most -10 | - | -13.6 | tt sample 14 | dB | extracted core |
-| hg_idd_mc | at most 16 | - | 13.3 | tt sample 28 | mA | extracted core |
-| lg_idd_mc | at most 7 | - | 6.70 | tt sample 28 | mA | extracted core |
-| hg_nf_typ (stretch) | at most 3.2 | 2.70 | 2.70 | tt | dB | extracted core |
-| hg_ripple (stretch) | at most 1 | 0.336 | 0.390 | ss_cold | dB | extracted core |
-| hg_s22 | at most -10 | -16.7 | -12.1 | ff_cold | dB | extracted core |
-| lg_s22 | at most -10 | -17.5 | -14.6 | ss_hot | dB | extracted core |
-| body_bias | at most 0.3 | 0.212 | 0.241 | ss_hot | V | extracted core |
-| rfin_dc_hg | at most 10 | 0.074 | 0.429 | ss_hot | nA | extracted core |
-| rfin_dc_lg | at most 10 | 0.074 | 0.429 | ss_hot | nA | extracted core |
-| lg_gate_cut | at least 10 | 11.3 | 10.8 | ff_hot | dB | extracted core |
-| mode_step_to_lg | at most 1 | 0.604 | 0.704 | ss_cold | us | extracted core |
-| mode_step_to_hg | at most 1 | 0.555 | 0.667 | ss_hot | us | extracted core |
-| core_hg_idd (lna_core alone) | at most 11 | 8.73 | 9.95 | ff_cold | mA | extracted core |
+| hg_s21 | at least 13 | 26.2 | 21.3 | ff_hot | dB | extracted core |
+| hg_nf | at most 4 | 2.66 | 3.65 | ss_hot | dB | extracted core |
+| hg_s11 | at most -10 | -16.4 | -14.1 | ss_hot | dB | extracted core |
+| hg_k | at least 1 | 1380 | 1200 | ff_cold |  | extracted core |
+| hg_delta | at most 1 | 0.877 | 0.912 | ff_cold |  | extracted core |
+| hg_idd | at most 16 | 12.5 | 12.5 | tt | mA | extracted core |
+| lg_s11 | at most -10 | -13.4 | -11.6 | ss_hot | dB | extracted core |
+| lg_k | at least 1 | 4.99e+05 | 2.18e+05 | ff_cold |  | extracted core |
+| lg_delta | at most 1 | 0.71 | 0.791 | ff_cold |  | extracted core |
+| lg_idd | at most 7 | 6.21 | 6.21 | tt | mA | extracted core |
+| lg_iip3 | at least -6 | -0.738 | -3.60 | ss_cold | dBm | model |
+| model_s21 | at most 0.5 | 0.0002 | 0.00367 | ff_cold | dB | model |
+| func_tt | at least 13 | 25.8 | 25.8 | tt | dB | extracted core |
+| func | at least 13 | 25.8 | 21.1 | ff_hot | dB | extracted core |
+| hg_startup | at most 5 | 1.18 | 1.54 | ss_hot | us | extracted core |
+| lg_startup | at most 5 | 1.46 | 1.73 | ss_cold | us | extracted core |
+| hg_s21_mc | at least 13 | - | 25.0 | tt sample 17 | dB | extracted core |
+| hg_nf_mc | at most 4 | - | 2.70 | tt sample 10 | dB | extracted core |
+| hg_s11_mc | at most -10 | - | -16.0 | tt sample 16 | dB | extracted core |
+| lg_s11_mc | at most -10 | - | -13.3 | tt sample 14 | dB | extracted core |
+| hg_idd_mc | at most 16 | - | 13.3 | tt sample 16 | mA | extracted core |
+| lg_idd_mc | at most 7 | - | 6.73 | tt sample 16 | mA | extracted core |
+| hg_nf_typ (stretch) | at most 3.2 | 2.66 | 2.66 | tt | dB | extracted core |
+| hg_ripple (stretch) | at most 1 | 0.253 | 0.337 | ss_cold | dB | extracted core |
+| hg_s22 | at most -10 | -16.7 | -12.2 | ff_cold | dB | extracted core |
+| lg_s22 | at most -10 | -17.4 | -14.5 | ss_hot | dB | extracted core |
+| body_bias | at most 0.3 | 0.211 | 0.239 | ss_hot | V | extracted core |
+| rfin_dc_hg | at most 10 | 0.074 | 0.427 | ss_hot | nA | extracted core |
+| rfin_dc_lg | at most 10 | 0.074 | 0.427 | ss_hot | nA | extracted core |
+| lg_gate_cut | at least 10 | 11.2 | 10.7 | ff_hot | dB | extracted core |
+| mode_step_to_lg | at most 1 | 0.605 | 0.703 | ss_cold | us | extracted core |
+| mode_step_to_hg | at most 1 | 0.555 | 0.666 | ss_hot | us | extracted core |
+| hg_nf_mc_ff_hot | at most 4 | - | 3.68 | ff_hot sample 19 | dB | extracted core |
+| stress_m1 | at most 5 | 0.227 | 0.529 | ff_hot | % | core schematic with drawn stress |
+| stress_m3 | at most 5 | 0.143 | 0.256 | ff_cold | % | core schematic with drawn stress |
+| stress_bias | at most 5 | 0.0667 | 0.517 | ss_hot | % | core schematic with drawn stress |
+| core_hg_idd (lna_core alone) | at most 11 | 8.59 | 9.31 | ff_cold | mA | extracted core |
 
 Rows from hg_s22 down are the project's own, for rules of the plan. core_hg_idd runs in
-signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 30083 um2 (200 x 150.4 um).
-
-The same circuit with lna_core as its schematic (one `signoff sim --schematic` run a bench and corner at
-commit fdd0ce1, no mismatch) shows what the layout costs:
-
-| row | schematic, tt | extracted, tt | schematic, worst | extracted, worst |
-|---|---|---|---|---|
-| hg_s21 (dB) | 24.9 | 23.9 | 18.8 (ff_hot) | 17.8 (ff_hot) |
-| hg_nf (dB) | 2.54 | 2.70 | 3.56 (ff_hot) | 3.80 (ff_hot) |
-| hg_s11 (dB) | -15.2 | -13.4 | -13.3 (ss_hot) | -12.6 (ss_cold) |
-| lg_s11 (dB) | -13.4 | -13.7 | -11.6 (ss_hot) | -11.8 (ss_hot) |
-| hg_s22 (dB) | -16.6 | -16.7 | -12.1 (ff_cold) | -12.1 (ff_cold) |
-| func (dB) | 24.7 | 23.5 | 18.6 (ff_hot) | 17.5 (ff_hot) |
-| lg_gate_cut (dB) | 11.6 | 11.3 | 11.2 (ff_hot) | 10.8 (ff_hot) |
-| hg_idd (mA) | 12.7 | 12.7 | - | - |
-| lg_idd (mA) | 6.28 | 6.26 | - | - |
-| hg_startup (us) | 1.12 | 1.17 | 1.70 (ss_cold) | 1.61 (ss_cold) |
-| body_bias (V) | 0.208 | 0.212 | 0.238 (ss_hot) | 0.241 (ss_hot) |
-| hg_ripple, stretch (dB) | 0.088 | 0.336 | 0.099 (ss_cold) | 0.390 (ss_cold) |
-
-Other figures of the same run, with no limit of their own:
-
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| HG S21 at 2.45 GHz (dB) | 24.1 | 23.7 | 27.6 | 26.0 | 18.0 |
-| HG transient gain, -40 dBm tone (dB) | 23.5 | 23.0 | 26.8 | 25.5 | 17.5 |
-| LG S21 at 2.45 GHz (dB) | -10.9 | -13.6 | -6.58 | -3.47 | -14.6 |
-| LG transient gain, -40 dBm (dB) | -10.9 | -13.6 | -6.64 | -3.50 | -14.6 |
-| LG gain at -40 dBm less LG gain at -12 dBm (dB) | -0.12 | -0.16 | -0.17 | 0.38 | 0.01 |
-| HG NF, highest over 2.4 to 2.5 GHz (dB) | 2.75 | 3.72 | 1.95 | 1.69 | 3.85 |
-| HG supply current (mA) | 12.7 | 12.2 | 12.4 | 13.9 | 12.6 |
-| LG supply current (mA) | 6.26 | 5.98 | 6.02 | 6.88 | 6.54 |
-| PW1 in HG (V) | 0.203 | 0.232 | 0.216 | 0.172 | 0.181 |
-
-| HG IIP3, model (dBm) | -19.4 | -20.4 | -23.7 | -21.0 | -14.3 |
-| LG IIP3, model (dBm) | 3.34 | 2.87 | 1.07 | 0.77 | 6.49 |
-| LG HD2 at -12 dBm, transistors (dBc) | -14.1 | -16.4 | -12.4 | -11.3 | -15.9 |
-| bypass switch clipping at node A (V) | 0.489 | 0.444 | 0.533 | 0.513 | 0.441 |
-
-The LG compression figures are transistor transients, not the specification's IIP3, which is judged
-on the model. A negative drop is a small gain expansion. The transistors' two-tone test at tt
-(`make iip3` on the sources of 8dd1c2a) gave an IIP3 of -19.5 dBm in HG and +3.2 dBm in LG, beside
-the model's -19.4 and +3.3 dBm. The crossings (the passives turned against
-the transistors, and a cold start with LOGAIN open) are in doc/crossings.rst.
+signoff/lomtide_core.toml at tt, ss_hot and ff_cold only. The drawn core is 29879 um2 (200 x 149.4 um).
+Two aims of the design are not met, and no row depends on them: high-gain NF of 3.5 dB at ff_hot over
+30 samples (3.68 dB; doc/failures.rst gives the three attempts) and low-gain S11 of -13 dB at every
+corner (-11.6 dB at ss_hot). The datasheet's tables of supply current by block, linearity and start-up
+were not run again for this circuit and name the commits they come from.
 
 ## Pins
 
@@ -216,24 +180,9 @@ the planted layout fault.
 
 ## CI time
 
-The CI run of commit 440d3ed took 16 min 44 s of wall time on 8 cores (86 min of CPU). The spec check
-of signoff/lomtide.toml took 473 s and its faults check 475 s, one after the other. The times below are
-the wall time of each run with its measurement, read from the run folders' file times while up to eight
-runs shared the cores.
-
-| bench | runs | s per run | s in all |
-|---|---|---|---|
-| sparam | 5 corners + 30 samples | 3.1 | 109 |
-| noise | 5 corners + 30 samples | 1.5 | 54 |
-| startup | 5 corners + 30 samples | 32 | 1117 |
-| tran | 5 corners | 191 | 957 |
-| model | 5 corners | 271 (318 at ss_cold) | 1356 |
-| core_idd | 3 corners | 5 | 14 |
-| buffer fault (startup at tt for hg_idd) | 1 | 30 | 30 |
-| model fault (model bench at every corner for lg_iip3) | 5 | 289 (352 at ff_cold) | 1444 |
-| layout fault (DRC of the patched core) | 1 | 11 | 11 |
-
-The model bench's minutes (12) come from a timed `signoff sim` at ss_hot on the extracted core, 4.1 min
-beside three other runs; the slowest model run of an earlier CI run (0fc88e0, 20 min 44 s in all) took
-445 s. DRC, LVS and the extraction of lna_core take 8, 4 and 4 s. pytest takes 20 s, the layout 3 s and
-the gm/ID tables about 10 s.
+The CI run of commit 3387547 took 41 min 16 s of wall time on 8 cores (152 min of CPU), against 16 min 44 s for 440d3ed. The spec check of
+signoff/lomtide.toml took 820 s and its faults check 1565 s, one after the other. Beside the
+benches of the earlier circuit (sparam, noise, startup, tran, model, core_idd), the run adds the stress
+bench (an operating point in each mode, a few seconds a corner), 30 noise samples at ff_hot, and the
+layout fault, whose stress bench at five corners follows a `make layout` of the patched copy. The
+model bench and its fault, one model fit a corner, take most of the time, 4 to 6 minutes a run.
