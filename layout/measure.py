@@ -308,10 +308,11 @@ def _parameters(words):
 
 
 def _tied_off(nodes, model):
-    """A dummy: its gate on the rail that holds it off, or on its own drain or source."""
+    """A dummy: its gate on the rail that holds it off, or on its own source. A diode-connected device
+    (gate on drain) is not one, so a drawn diode that lost its tag still fails."""
     drain, gate, source = nodes[:3]
     rail = "VSS" if "nfet" in model else "VDD"
-    return gate.upper() == rail or gate in (drain, source)
+    return gate.upper() == rail or gate == source
 
 
 def stressed_netlists(path, schematics, stressed="_lod", plain="_plain"):

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from layout import draw
-from layout.measure import LayoutError, device_stress, gate, gate_resistor, lod, netlist_values, paths, well
+from layout.measure import LayoutError, device_stress, gate, gate_resistor, lod, netlist_values, paths, stressed_netlists, well
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "lna_core.gds"
@@ -124,3 +124,20 @@ def test_missing_instance_fails(tmp_path):
     path.write_text("* top\nXRB a b sky130_fd_pr__res_generic_po w=1 l=1\n")
     with pytest.raises(LayoutError, match="XRG"):
         netlist_values(path, "XRG")
+
+
+def test_untagged_dummy_stays_and_untagged_diode_fails(tmp_path):
+    device = draw.mos("row", "n", 5, 0.15, 4, ends=2, instance="cell/XA")
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(device.cell)
+    library.write_gds(str(tmp_path / "row.gds"))
+    schematic = tmp_path / "cell.spice"
+    lines = [".subckt cell D G S VSS", "XA D G S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4",
+             "XT D VSS S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1", ".ends cell"]
+    schematic.write_text("\n".join(lines) + "\n")
+    netlists = stressed_netlists(tmp_path / "row.gds", [schematic])
+    assert "sa=0.3" in netlists["_lod"] and "sa=" not in netlists["_plain"]
+    assert "XT D VSS S VSS" in netlists["_lod"]
+    schematic.write_text("\n".join(lines[:-1] + ["XR G G S VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1", ".ends cell"]) + "\n")
+    with pytest.raises(LayoutError, match="XR"):
+        stressed_netlists(tmp_path / "row.gds", [schematic])
