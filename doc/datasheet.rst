@@ -44,10 +44,10 @@ Pins
      - RF output into a 50 ohm load, DC blocked
    * - VDD
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, ideal at the pin
    * - VSS
      - supply
-     - ground and substrate
+     - ground and substrate, and the RF ports' reference, ideal at the pin
    * - IREF
      - in
      - 100 uA reference current sourced into the pin
@@ -89,7 +89,10 @@ its Magic extraction with the buffer, the coils and the top level as schematic. 
 Verilog-A model fitted at that corner from the same circuit (doc/model.rst). Mismatch rows take 30
 fixed-seed samples at tt, and hg_nf_mc_ss_hot_plow at ss_hot_plow. The corners are tt (1.8 V, 27 C),
 ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high), ff_cold (ff, 1.98 V, -40 C, passives
-low) and ss_hot_plow (ss, 1.62 V, 85 C, passives low).
+low) and ss_hot_plow (ss, 1.62 V, 85 C, passives low). Every figure holds with VDD and VSS ideal at
+the IP's pins and the RF ports' ground on VSS. High gain fails with inductance in VSS shared with the
+RF ports' ground, even far less than a bond wire's, and with a bond wire in VDD that has little
+decoupling at the pin. Its input match is then lost, and it can oscillate.
 
 .. list-table::
    :header-rows: 1

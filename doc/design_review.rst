@@ -303,7 +303,8 @@ later modes, which are not built yet, so they are not listed here.
      - HG oscillates with the IP's ground and supply through package inductance.
      - serious
      - Not part of this step. The drawn macro with its own input ground and a package bench come with
-       the whole IP's layout.
+       the whole IP's layout. Until then the datasheet's Performance states the ideal supply and
+       ground that every figure assumes, and that high gain fails without them.
      - open: the package bench is not built yet
    * - 42
      - CI held only on an idle machine: the model bench passed its 12-minute time-out at ff_cold, and

@@ -37,10 +37,13 @@ Verilog-A model (model/lomtide.va), fitted at each corner to that same circuit b
 stress rows judge lna_core's schematic with the sa, sb and sd drawn in the GDS against the same netlist
 without them, because the extraction carries none. The corners are the five locked ones: tt (1.8 V,
 27 C), ss_hot and ss_cold (ss, 1.62 V, 85 and -40 C, passives high), ff_cold (ff, 1.98 V, -40 C,
-passives low) and ss_hot_plow (ss, 1.62 V, 85 C, passives low). Mismatch rows run 30 fixed-seed
-samples at tt, and hg_nf_mc_ss_hot_plow at ss_hot_plow. Both configurations ended in SIGNOFF PASS:
-signoff/lomtide.toml (34 of 34 rows, 3 of 3 faults) and signoff/lomtide_core.toml (DRC, LVS, extraction,
-its row and its fault). The datasheet is doc/datasheet.rst.
+passives low) and ss_hot_plow (ss, 1.62 V, 85 C, passives low). Every figure assumes VDD and VSS
+ideal at the IP's pins, with the RF ports' ground on VSS. With package inductance in VSS, or in VDD
+without decoupling at the pin, high gain loses its match and can oscillate (Lomtide datasheet,
+Performance). Mismatch rows run 30 fixed-seed samples at tt, and hg_nf_mc_ss_hot_plow at ss_hot_plow.
+Both configurations ended in SIGNOFF PASS: signoff/lomtide.toml (34 of 34 rows, 3 of 3 faults) and
+signoff/lomtide_core.toml (DRC, LVS, extraction, its row and its fault). The datasheet is
+doc/datasheet.rst.
 
 | row | limit | tt | worst | where | unit | from |
 |---|---|---|---|---|---|---|
@@ -94,8 +97,8 @@ low-gain S11 of -13 dB or better (-20.8 dB at ss_hot).
 |---|---|---|
 | RFIN | in | RF input, 50 ohm, DC blocked in both modes |
 | RFOUT | out | RF output into a 50 ohm load, DC blocked |
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | supply | ground and substrate |
+| VDD | supply | 1.62 to 1.98 V, ideal at the pin |
+| VSS | supply | ground and substrate, and the RF ports' reference, ideal at the pin |
 | IREF | in | 100 uA reference current sourced into the pin |
 | LOGAIN | in | static mode: 0 or open selects high gain, 1 selects low gain |
 
